@@ -1,0 +1,57 @@
+* bandgap reference alone: start-up ramp, operating point, power-down, wake-up and low rail
+
+* SUPPLIES
+* Ramp to the corner's rail by 100 us, power-down from 140 us, rail down to 2.35 V at 180 us,
+* release at 190 us, rail down to 2.3 V at 230 us. The measures below use the same times.
+vrail rail 0 pwl(0 0 100u {vdd} 180u {vdd} 181u 2.35 230u 2.35 231u 2.3)
+rrail rail vdd 10
+vpd pdsrc 0 pwl(0 0 140u 0 140.005u {vdd} 180u {vdd} 181u 2.35 190u 2.35 190.005u 0)
+rpd pdsrc pdh 1k
+
+* DEVICE UNDER TEST AND ITS LOADS
+xdut vdd 0 pdh vref ibn bandgap
+cvref vref 0 50f
+vibn ibn ibn_load 0
+xload ibn_load ibn_load 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+
+.control
+save v(vref) v(vdd) i(vrail) i(vibn) v(xdut.a) v(xdut.b)
+tran 20n 250u 0 20n
+meas tran tstart when v(vdd)=2.4 rise=1
+
+* OPERATING POINT AT THE CORNER'S RAIL
+meas tran vref_v find v(vref) at=135u
+meas tran idd_avg avg i(vrail) from=115u to=135u
+meas tran ibn_avg avg i(vibn) from=115u to=135u
+meas tran pd_avg avg i(vrail) from=165u to=180u
+meas tran va find v(xdut.a) at=135u
+meas tran vb find v(xdut.b) at=135u
+let idd_ua = -idd_avg * 1e6
+let ibn_ua = ibn_avg * 1e6
+let pd_idd_na = -pd_avg * 1e9
+let amp_offset_mv = (vb - va) * 1e3
+
+* START-UP: LAST TIME OUTSIDE 3 % AFTER THE 2.4 V CROSSING
+let start_window = (time gt tstart) * (time lt 140u)
+let start_bad = start_window * (abs(v(vref) / vref_v - 1) gt 0.03) * time
+let start_late = vecmax(start_bad) - tstart
+let startup_us = abs((start_late gt 0) * start_late) * 1e6
+
+* WAKE-UP ON A 2.35 V RAIL: LAST TIME OUTSIDE 1 % AND 3 % AFTER RELEASE
+meas tran vref_wake find v(vref) at=229u
+let wake_window = (time gt 190u) * (time lt 230u)
+let wake_bad1 = wake_window * (abs(v(vref) / vref_wake - 1) gt 0.01) * time
+let wake_bad3 = wake_window * (abs(v(vref) / vref_wake - 1) gt 0.03) * time
+let wake_late1 = vecmax(wake_bad1) - 190u
+let wake_late3 = vecmax(wake_bad3) - 190u
+let wake_us = abs((wake_late1 gt 0) * wake_late1) * 1e6
+let wake3_us = abs((wake_late3 gt 0) * wake_late3) * 1e6
+
+* LOW RAIL
+meas tran vref_23 find v(vref) at=249u
+let vref_23_err_pct = (vref_23 / vref_v - 1) * 100
+let vref_wake_err_pct = (vref_wake / vref_v - 1) * 100
+
+print vref_v amp_offset_mv idd_ua ibn_ua pd_idd_na startup_us wake_us wake3_us vref_23_err_pct vref_wake_err_pct
+.endc
+.end

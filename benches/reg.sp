@@ -1,0 +1,22 @@
+reg: whole circuit regulating the rail from a cold start
+.include benches/pickup.inc
+.include benches/logic.inc
+.include spice/anilimit.spice
+
+* COIL AND RAIL
+xpickup la lb vdd 0 pickup field={field}
+
+* LOGIC INPUTS
+xhost vccd clk rst_n host
+vpd pd_source 0 0
+rpd pd_source pd 1k
+
+xdut vdd 0 la lb vccd pd clk rst_n anilimit
+
+.save v(vdd)
+.tran 10n 400u 0 20n
+
+* RAIL AFTER SETTLING
+.meas tran rail_min_v min v(vdd) from=150u to=400u
+.meas tran rail_max_v max v(vdd) from=150u to=400u
+.end

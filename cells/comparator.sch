@@ -1,0 +1,209 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} 0 -600 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 0 -580 0 0 {name=p2 lab=VSS}
+C {ipin.sym} 0 -560 0 0 {name=p3 lab=INP}
+C {ipin.sym} 0 -540 0 0 {name=p4 lab=INN}
+C {ipin.sym} 0 -520 0 0 {name=p5 lab=IBN}
+C {ipin.sym} 0 -500 0 0 {name=p6 lab=PDH}
+C {opin.sym} 0 -480 0 0 {name=p7 lab=CMP}
+T {BIAS} 160 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -600 0 0 {name=MB W=8 L=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 -630 0 1 {name=l8 lab=IBN}
+C {lab_pin.sym} 220 -570 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} 180 -600 0 0 {name=l10 lab=IBN}
+C {lab_pin.sym} 220 -600 0 1 {name=l11 lab=VSS}
+T {MB 8/4: diode for the 1 uA from IBN} 310 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -460 0 0 {name=MBP W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 -490 0 1 {name=l12 lab=IBN}
+C {lab_pin.sym} 220 -430 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 180 -460 0 0 {name=l14 lab=PDH}
+C {lab_pin.sym} 220 -460 0 1 {name=l15 lab=VSS}
+T {MBP 1/0.5: holds IBN at VSS in power-down} 310 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -320 0 0 {name=MT W=10 L=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 -350 0 1 {name=l16 lab=TAIL}
+C {lab_pin.sym} 220 -290 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 180 -320 0 0 {name=l18 lab=IBN}
+C {lab_pin.sym} 220 -320 0 1 {name=l19 lab=VSS}
+T {MT 10/4: tail 1.25 uA, wide for 0.2 V headroom at ss_0C} 310 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -180 0 0 {name=MN2 W=3.2 L=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 -210 0 1 {name=l20 lab=O2}
+C {lab_pin.sym} 220 -150 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 180 -180 0 0 {name=l22 lab=IBN}
+C {lab_pin.sym} 220 -180 0 1 {name=l23 lab=VSS}
+T {MN2 3.2/4: stage 2 load, 0.4 uA} 310 -190 0 0 0.2 0.2 {}
+T {INPUT STAGE} 960 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -600 0 0 {name=M1 W=20 L=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 -630 0 1 {name=l24 lab=PG}
+C {lab_pin.sym} 1020 -570 0 1 {name=l25 lab=TAIL}
+C {lab_pin.sym} 980 -600 0 0 {name=l26 lab=INP}
+C {lab_pin.sym} 1020 -600 0 1 {name=l27 lab=VSS}
+T {M1 20/10: input pair, area for the offset sigma} 1110 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -460 0 0 {name=M2 W=20 L=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 -490 0 1 {name=l28 lab=O1}
+C {lab_pin.sym} 1020 -430 0 1 {name=l29 lab=TAIL}
+C {lab_pin.sym} 980 -460 0 0 {name=l30 lab=INN}
+C {lab_pin.sym} 1020 -460 0 1 {name=l31 lab=VSS}
+T {M2 20/10: input pair, area for the offset sigma} 1110 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -320 0 0 {name=M3 W=2 L=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 -350 0 1 {name=l32 lab=VDD}
+C {lab_pin.sym} 1020 -290 0 1 {name=l33 lab=PG}
+C {lab_pin.sym} 980 -320 0 0 {name=l34 lab=PG}
+C {lab_pin.sym} 1020 -320 0 1 {name=l35 lab=VDD}
+T {M3 2/10: mirror load, low gm against the offset} 1110 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -180 0 0 {name=M4 W=2 L=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 -210 0 1 {name=l36 lab=VDD}
+C {lab_pin.sym} 1020 -150 0 1 {name=l37 lab=O1}
+C {lab_pin.sym} 980 -180 0 0 {name=l38 lab=PG}
+C {lab_pin.sym} 1020 -180 0 1 {name=l39 lab=VDD}
+T {M4 2/10: mirror load, low gm against the offset} 1110 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -40 0 0 {name=MK W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 -70 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 1020 -10 0 1 {name=l41 lab=O1}
+C {lab_pin.sym} 980 -40 0 0 {name=l42 lab=PG}
+C {lab_pin.sym} 1020 -40 0 1 {name=l43 lab=VSS}
+T {MK 1/0.5: keeps O1 above the tail so M2 stays saturated} 1110 -50 0 0 0.2 0.2 {}
+T {SECOND STAGE AND OUTPUT} 1760 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -600 0 0 {name=M5 W=0.42 L=3.3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 -630 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 1820 -570 0 1 {name=l45 lab=O2}
+C {lab_pin.sym} 1780 -600 0 0 {name=l46 lab=O1}
+C {lab_pin.sym} 1820 -600 0 1 {name=l47 lab=VDD}
+T {M5 0.42/3.3: 0.64 of the M4 W/L to meet MN2 at zero input} 1910 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -460 0 0 {name=M7 W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 -490 0 1 {name=l48 lab=VDD}
+C {lab_pin.sym} 1820 -430 0 1 {name=l49 lab=CMP}
+C {lab_pin.sym} 1780 -460 0 0 {name=l50 lab=O2}
+C {lab_pin.sym} 1820 -460 0 1 {name=l51 lab=VDD}
+T {M7 1/0.5: drives 20 fF and R3} 1910 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -320 0 0 {name=M8 W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 -350 0 1 {name=l52 lab=CMP}
+C {lab_pin.sym} 1820 -290 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 1780 -320 0 0 {name=l54 lab=O2}
+C {lab_pin.sym} 1820 -320 0 1 {name=l55 lab=VSS}
+T {M8 0.42/0.5: light load on O2} 1910 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -180 0 0 {name=MC W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 -210 0 1 {name=l56 lab=VDD}
+C {lab_pin.sym} 1820 -150 0 1 {name=l57 lab=O2}
+C {lab_pin.sym} 1780 -180 0 0 {name=l58 lab=BOK}
+C {lab_pin.sym} 1820 -180 0 1 {name=l59 lab=VDD}
+T {MC 0.42/0.5: holds O2 high without bias, so CMP is low} 1910 -190 0 0 0.2 0.2 {}
+T {NO-BIAS DETECT} 2560 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 -600 0 0 {name=MD W=8 L=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 -630 0 1 {name=l60 lab=NB}
+C {lab_pin.sym} 2620 -570 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 2580 -600 0 0 {name=l62 lab=IBN}
+C {lab_pin.sym} 2620 -600 0 1 {name=l63 lab=VSS}
+T {MD 8/4: outruns the pull-up once IBN flows} 2710 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 -460 0 0 {name=MU1 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 -490 0 1 {name=l64 lab=VDD}
+C {lab_pin.sym} 2620 -430 0 1 {name=l65 lab=NU}
+C {lab_pin.sym} 2580 -460 0 0 {name=l66 lab=IBN}
+C {lab_pin.sym} 2620 -460 0 1 {name=l67 lab=VDD}
+T {MU1 0.42/20: weak pull-up, about 50 nA} 2710 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 -320 0 0 {name=MU2 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 -350 0 1 {name=l68 lab=NU}
+C {lab_pin.sym} 2620 -290 0 1 {name=l69 lab=NV}
+C {lab_pin.sym} 2580 -320 0 0 {name=l70 lab=IBN}
+C {lab_pin.sym} 2620 -320 0 1 {name=l71 lab=VDD}
+T {MU2 0.42/20: weak pull-up, about 50 nA} 2710 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 -180 0 0 {name=MU3 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 -210 0 1 {name=l72 lab=NV}
+C {lab_pin.sym} 2620 -150 0 1 {name=l73 lab=NW}
+C {lab_pin.sym} 2580 -180 0 0 {name=l74 lab=IBN}
+C {lab_pin.sym} 2620 -180 0 1 {name=l75 lab=VDD}
+T {MU3 0.42/20: weak pull-up, about 50 nA} 2710 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 -40 0 0 {name=MU4 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 -70 0 1 {name=l76 lab=NW}
+C {lab_pin.sym} 2620 -10 0 1 {name=l77 lab=NB}
+C {lab_pin.sym} 2580 -40 0 0 {name=l78 lab=IBN}
+C {lab_pin.sym} 2620 -40 0 1 {name=l79 lab=VDD}
+T {MU4 0.42/20: weak pull-up, about 50 nA} 2710 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 100 0 0 {name=MI1 W=0.5 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 70 0 1 {name=l80 lab=BOK}
+C {lab_pin.sym} 2620 130 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 2580 100 0 0 {name=l82 lab=NB}
+C {lab_pin.sym} 2620 100 0 1 {name=l83 lab=VSS}
+T {MI1 0.5/0.5: inverter, rail inputs only} 2710 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 240 0 0 {name=MI2 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 210 0 1 {name=l84 lab=VDD}
+C {lab_pin.sym} 2620 270 0 1 {name=l85 lab=NI}
+C {lab_pin.sym} 2580 240 0 0 {name=l86 lab=NB}
+C {lab_pin.sym} 2620 240 0 1 {name=l87 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 520 0 0 {name=MI3 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 490 0 1 {name=l202 lab=NI}
+C {lab_pin.sym} 2620 550 0 1 {name=l203 lab=BOK}
+C {lab_pin.sym} 2580 520 0 0 {name=l204 lab=NB}
+C {lab_pin.sym} 2620 520 0 1 {name=l205 lab=VDD}
+T {MI2, MI3 0.42/20 in series: slow pull-up, so CB holds the clamp about 8 us after bias arrives} 2710 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 380 0 0 {name=CB model=cap_mim_m3_1 W=22 L=23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 350 0 1 {name=l200 lab=BOK}
+C {lab_pin.sym} 2600 410 0 1 {name=l201 lab=VSS}
+T {CB 22x23 um, 1 pF: stage 1 takes about 7 us to settle from the no-bias state, so the clamp is released after it} 2710 370 0 0 0.2 0.2 {}

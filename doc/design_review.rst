@@ -1,0 +1,111 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, by reading and arithmetic
+with small Python models of the coil, and again by a second reading of the plan and the
+specification. Each case below failed the plan as first written. The plan was fixed and
+no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A PD pulse shorter than a clock period, one caught by a single edge, one
+       re-asserted during the count, or RST_N low when PD falls, lets busy clear early.
+       The reference then restarts blind for up to 6 us and, at ss with field 1.5, the
+       rail climbs past 3.35 V.
+     - serious
+     - pd sets busy asynchronously and holds the count clear while pd or its
+       synchronised copy is high. pd wins over RST_N. The host must not assert RST_N
+       during the hold (datasheet).
+     - seq testbench (all four sequences). Wake crossing with a 0.5 us PD at ss,
+       field 1.5 (not run yet).
+   * - R2
+     - In power-down the reference start-up either restarts the core (9 uA) or fights
+       the clamp, and a divider opened at its foot still leaks 0.4 uA through R1 and R3
+       into CMP.
+     - serious
+     - PDH opens the start-up's sense branch, holds its injector off and drives every
+       bias node. The divider opens at its top with a PMOS, so TAP sits at VSS.
+     - pd_current at every corner. The wake row shows the start-up re-arms.
+   * - R3
+     - At ss_0C, field 0.7, a start-up that fails on a sagged rail after PD, or a CMP
+       clamp that never releases, leaves the shunt off while the rail runs away, yet
+       "last entry into the band" still reads 22 us.
+     - serious
+     - recover_us is the last instant the rail is outside 2.70 to 3.35 V. It reads 1000
+       when the rail is outside at the end, and unless GATE rises and falls twice after
+       recovery.
+     - wake at every corner.
+   * - R4
+     - PD falling just before a clock edge releases the shunt after 7.01 us, and PD
+       edges on whole microseconds race the synchroniser.
+     - moderate
+     - Release on the 9th rising edge after PD falls (8 to 9 cycles). PD edges fall
+       half-way between clock edges in every testbench, and the wake check accepts a
+       GATE fall from 8 to 9.5 cycles.
+     - seq testbench (ten PD phases). wake.
+   * - R5
+     - A reference that never starts (VREF creeping at 0.70 V) reads 2.8% against its
+       own final value at one instant, so the start-up rows pass.
+     - moderate
+     - vref_err_pct is the largest error from the 2.4 V crossing on, and 100 when the
+       final value lies outside 1.12 to 1.31 V.
+     - startup_vref (30 samples at ss_0C) and ref_startup.
+   * - R6
+     - Three blocks drawn apart leave the wiring between them (VREF, TAP, CMP, IBN) out
+       of every extraction.
+     - moderate
+     - The core is drawn as one cell that places and wires the reference, comparator
+       and divider, and it is judged in its own configuration of kind analog.
+     - trip_upper and trip_hysteresis on the extracted core (layout not drawn yet).
+   * - R7
+     - The Kuijk offset gain is 8.5 with the emitter resistance, not 7.8. A 30/20 um
+       PMOS pair with a 20/20 um load reads above 25 mV of upper-trip sigma in about 10%
+       of 30-sample seed sets. Small pnps would give VREF = 1.32 V.
+     - moderate
+     - Amplifier offset 0.75 mV or less from a weak-inversion pair or a degenerated
+       load, pnp_05v5_W3p40L3p40, and a design aim of 20 mV.
+     - trip_sigma (30 samples). A 30-sample run of the reference alone.
+   * - R8
+     - A rail keeper in each level shifter draws 6 to 7 uA with Y = 1, about 13 uA in
+       power-down against 2 uA.
+     - moderate
+     - No static path in either state. The VCCD sense is a long-device pull-up of
+       20 nA or less.
+     - pd_current. startup (VCCD held at 0).
+   * - R9
+     - R3 drawn 1.41 um wide is 37 mm long with 5.5 pF, about 46 us of distributed RC in
+       the hysteresis path.
+     - moderate
+     - R3 is drawn 0.35 um wide (0.3 pF).
+     - trip_hysteresis on the extracted core.
+   * - R10
+     - The CPU plan left out the drawn core, the build and the fault reruns, and the
+       charging slope at field 0.7 is +10 mV/us, not +15.
+     - moderate
+     - CPU table and slopes corrected. No fault aims at a 30-sample row.
+     - CI wall time of each whole run.
+   * - S1
+     - A level shifter whose latch is skewed by a MIM capacitor only at power-up keeps
+       Y = 1 when VCCD collapses during power-down. The shunt stays on, the rail settles
+       near the switch threshold, and the chip locks up until the field is removed.
+     - serious
+     - The MIM option is dropped. A static VCCD sense resets Y to 0 whenever VCCD is
+       absent, whatever the latch held.
+     - lshift_vccd_loss and lshift_vccd_loss_low_rail rows (VCCD removed with Y = 1,
+       rail at the corner's vdd and at 1.5 V).
+   * - S2
+     - A PD pulse that holds no clock edge is never seen by the synchroniser, so the
+       count starts on the next edge and the shunt is released after about 6.3 us
+       instead of 8.
+     - serious
+     - pd also sets both synchroniser stages asynchronously, so every pulse leaves the
+       same state behind it.
+     - seq testbench (edgeless pulse). Planted fault that removes the set.
