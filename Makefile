@@ -13,7 +13,7 @@ SIM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/xschem_lvs/%.spice)
 COSIM        := build/seq/sequencer_cosim.vvp
 
-.PHONY: all build netlists cosim test check signoff tb mc wake seq seqreset plots corner-arg seed-arg clean
+.PHONY: all build netlists cosim test check signoff tb mc wake seq seq-bench seq-reset seq-flow plots corner-arg seed-arg clean
 
 all: build
 
@@ -41,15 +41,20 @@ $(COSIM): benches/sequencer_cosim.sv rtl/sequencer.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-seq:
+seq: seq-bench seq-reset seq-flow
+
+seq-bench:
 	@mkdir -p build/seq
 	iverilog -g2012 -Wall -o build/seq/sequencer_tb.vvp benches/sequencer_tb.sv rtl/sequencer.sv
 	vvp -n build/seq/sequencer_tb.vvp
 
-seqreset:
+seq-reset:
 	@mkdir -p build/seq
 	iverilog -g2012 -Wall -o build/seq/sequencer_reset_tb.vvp benches/sequencer_reset_tb.sv rtl/sequencer.sv
 	vvp -n build/seq/sequencer_reset_tb.vvp
+
+seq-flow:
+	bash flow/run.sh
 
 # ARGUMENTS
 corner-arg:
@@ -64,7 +69,7 @@ tb: corner-arg build
 	signoff sim $(CONFIG) reg wake --corner $(CORNER)
 
 mc: seed-arg build
-	signoff sim $(CONFIG) trip startup --samples 1 --seed $(SEED)
+	signoff sim $(CONFIG) trip startup --samples 2 --seed $(SEED)
 
 wake: build
 	signoff sim $(CONFIG) wake

@@ -100,6 +100,13 @@ module sequencer_tb;
         pd = 1'b0;
     endtask
 
+    task automatic pulse_and_release(realtime start_ns, realtime width_ns, string name);
+        fork
+            pulse_pd(start_ns, width_ns);
+            expect_release(8.0, 9.0, name);
+        join
+    endtask
+
     // SEQUENCES
     initial begin
         // Power-up reset
@@ -111,42 +118,24 @@ module sequencer_tb;
         end
 
         // Long pulse, edges mid-way between clock edges
-        fork
-            pulse_pd(10_500, 20_000);
-            expect_release(8.0, 9.0, "long pulse");
-        join
+        pulse_and_release(10_500, 20_000, "long pulse");
 
         // Pulse shorter than a period, holding one clock edge
-        fork
-            pulse_pd(50_700, 500);
-            expect_release(8.0, 9.0, "one-edge pulse");
-        join
+        pulse_and_release(50_700, 500, "one-edge pulse");
 
         // Pulse holding no clock edge
-        fork
-            pulse_pd(70_200, 500);
-            expect_release(8.0, 9.0, "edgeless pulse");
-        join
+        pulse_and_release(70_200, 500, "edgeless pulse");
 
         // Pulse caught by one edge exactly
-        fork
-            pulse_pd(89_999, 2);
-            expect_release(8.0, 9.0, "pulse on an edge");
-        join
+        pulse_and_release(89_999, 2, "pulse on an edge");
 
         // Re-asserted during the count
         pulse_pd(110_500, 3_000);
-        fork
-            pulse_pd(118_500, 1_000);
-            expect_release(8.0, 9.0, "re-asserted pulse");
-        join
+        pulse_and_release(118_500, 1_000, "re-asserted pulse");
 
         // PD falling at several clock phases
         for (int phase = 0; phase < 10; phase++) begin
-            fork
-                pulse_pd(140_000 + phase * 20_000 + 50 + phase * 99, 4_000);
-                expect_release(8.0, 9.0, $sformatf("phase %0d", phase));
-            join
+            pulse_and_release(140_000 + phase * 20_000 + 50 + phase * 99, 4_000, $sformatf("phase %0d", phase));
         end
 
         // RST_N low while PD is high: pd wins

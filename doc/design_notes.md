@@ -1,0 +1,53 @@
+# Design notes
+
+These notes keep each design failure met while the limiter was brought up, with its cause and the fix. Figures are from `signoff sim` runs on the schematic netlists at the corner named.
+
+## Whole circuit
+
+**Rail locked at 1.44 V by a false shunt (reg, tt_27C).** The reference starts delivering IBN at a rail of 1.1 to 1.4 V. There the comparator's second stage cannot turn its PMOS on hard enough against the mirrored load, so CMP went high, GATE followed, and the shunt held the rail at the level where it happened. We added a rail check to the reference: MP27, gated by VREF, must beat a 0.3 uA sink before MP26 passes IBN, which needs about VREF + |VTP| of rail (2.0 V at ff_70C, 2.4 V at ss_0C). MN30 and MN31 ground IBN while it is held off, because switch leakage alone half-biased the comparator and confused its no-bias detector at a 1.5 V rail.
+
+**False shunt pulse when the bias arrives (startup, tt_27C, 2.3 V GATE pulse at a 2.3 V rail).** From the no-bias state the first stage takes about 7 us to settle, because the clamp MK holds O1 near the mirror node until the tail current pulls it down. The no-bias clamp on the second stage let go within a microsecond, so CMP went high while O1 was still high. The clamp is now released slowly: the inverter's pull-up is two 0.42/20 PMOS in series charging a 1 pF MIM capacitor, so the clamp holds for about 8 us after the bias arrives and engages again at once when it goes. The peak gate voltage during the ramp fell to 0.19 V. The wake-up is not slowed in a way that matters, because the sequencer forces the shunt for 8.5 us anyway.
+
+**Shunt released after 7.5 clock cycles in the wake testbench, 8.5 in the sequencer's own testbench.** The adc_bridge between the analog CLK pin and the d_cosim model had separate low and high thresholds, and a time step that fell inside the band gave X. Verilog counts both 0 to X and X to 1 as rising edges, so the counter advanced twice on some clock edges and the hold depended on where PD fell in time (6.5 to 8.5 cycles). The bridge now has one threshold at half of VCCD.
+
+**Rail never charged in the first whole-circuit run.** The pickup model's drive amplitude was still a placeholder. `benches/pickup_tune.sp` now finds field 1.0 as the drive at which the bridge, with no limiter, delivers 50 mA into a 3.0 V source at tt_27C (6.2 V, 50.07 mA).
+
+## Sequencer
+
+**A PD pulse that holds no clock edge got a hold two cycles short.** The synchroniser never saw such a pulse, so counting began on the first edge after it and busy cleared on the 7th edge. pd now sets both synchroniser stages asynchronously, so every pulse leaves the same state behind. The self-checking testbench drives such a pulse, and the planted fault `sequencer_sync_not_set` removes the set and is caught by it.
+
+RTL simulation and the gates differ in one case that the host must avoid anyway. With RST_N held low, PD falling fires nothing in the sensitivity list of the flops that have both pd and rst_n as asynchronous inputs, so in simulation busy stays high until the next clock edge, while the set/reset flop of the netlist resets at once. The datasheet forbids RST_N during the hold, and no testbench drives that overlap.
+
+## Sequencer flow
+
+- The flow's read_slang frontend stops with "multiple asynchronous loads unsupported" on the flops that have both pd and rst_n as asynchronous inputs. The stock `read_verilog -sv` frontend maps them to set/reset flops.
+- `set_placement_padding -masters` takes plain cell names; the result of `get_lib_cells` failed detailed placement with DPL-0039.
+- Left to itself, the port-buffering step chose a delay cell (clkdlybuf4s15_1) as the port buffer, so `BUFFER_PORTS_ARGS` names buf_2.
+- This OpenROAD has no `-corner` on `report_worst_slack`; `flow/figures.tcl` uses `sta::worst_slack -corner` on the final database with its SPEF.
+
+## Reference
+
+- The kit bins the 5 V devices by total width, so W = 15 with nf = 15 gave 0.45 uA/um against 0.74 uA/um for W = 1, and the mirror ratios broke. The mirrors now repeat one 2/2 unit device.
+- With equal degeneration in the amplifier's load and second stage, the operating point at ff_70C could latch with VREF at 3.4 V. The second-stage resistor R6 is now twice the load's, so MN6 can never pull harder than the load can sink.
+- A start-up variant that shorted the first-stage output to the load's diode node had a stuck operating point and was dropped. The loop measurement refuses an operating point with VREF outside 1.0 to 1.45 V.
+- Voltage injection alone at the loop break showed a false second unity-gain crossing near 5 MHz and would have reported -98 degrees. `benches/refloop.py` uses both of Middlebrook's injections.
+
+## Comparator and divider
+
+- The first no-bias clamp pulled O1 to VSS, and the input pair then conducted backwards from the mirror into the clamp, 15 uA in power-down. The clamp now holds the second-stage output high instead.
+- The rising delay was 0.51 us because O1 fell to the tail and put M2 in triode, whose gate-drain capacitance then loaded O1. MK keeps O1 near the mirror node, and a narrow M5 with 0.4 uA in the second stage brought the delay to 0.28 us at tt_27C.
+- Longer input devices for offset cost too much speed (0.34 to 0.45 us), so the 20/10 pair and 2/10 mirror stay.
+- The plan's divider (R2 = 200 k) draws 6.22 uA against 6.2 uA. The unit segment is now 12.65 k, so R2 = 202.4 k and the divider draws 6.15 uA at tt_27C.
+
+## Level shifter, buffer and switch
+
+- The 5 V models stop at L = 20 um, and L = 25 um failed with "could not find a valid modelname".
+- A VCCD sense stack of four 0.42/20 PMOS drew 52 nA at ff_70C. Twelve in series draw 17.6 nA and still reset Y within 15 us at a 1.5 V rail.
+- xschem's `lvs_ignore=short` did not merge two nets that both carried labels, so the LVS netlist left the switch unconnected. The inner side of each estimated wire resistor is drawn as an unlabelled wire.
+- The plan's switch of 1200/0.5 um in 80 fingers measured 2.23 ohm at a 2.7 V gate at ss_0C, against 2 ohm. It is now 1350/0.5 um in 90 fingers of 15 um (2.00 ohm, gate capacitance 4.2 pF for both switches).
+
+## Testbench traps
+
+- `.meas ... at=` another measure's name fails in ngspice; `find ... when` is used instead.
+- `{vdd}` is substituted only outside `.control`, and not inside a quoted `param=` expression, where the bare name works.
+- The first cut of each schematic was placed by a short script; the schematics are edited as the sources from now on.
