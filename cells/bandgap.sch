@@ -16,6 +16,7 @@ C {sky130_fd_pr/pnp_05v5.sym} 0 160 0 0 {name=Q1
 model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X}
+T {unit emitter, centre of the 5 x 5 array} 40 205 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 190 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 160 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 130 0 1 {name=l12 sig_type=std_logic lab=A}
@@ -23,6 +24,7 @@ C {sky130_fd_pr/pnp_05v5.sym} 220 160 0 0 {name=Q2[23:0]
 model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X}
+T {24 units around Q1 for VT ln24} 260 205 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 190 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 160 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 130 0 1 {name=l15 sig_type=std_logic lab=E2}
@@ -32,6 +34,7 @@ L=1214
 model=res_high_po
 spiceprefix=X
 mult=1}
+T {1.41 x 1214 um, about 273 k, 2 uA at VREF - VBE} 480 205 0 0 0.15 0.15 {}
 C {lab_pin.sym} 440 130 0 0 {name=l16 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 440 190 0 0 {name=l17 sig_type=std_logic lab=A}
 C {lab_pin.sym} 420 160 0 0 {name=l18 sig_type=std_logic lab=VSS}
@@ -41,6 +44,7 @@ L=1214
 model=res_high_po
 spiceprefix=X
 mult=1}
+T {equal to RA, so both branches carry the same current} 700 205 0 0 0.15 0.15 {}
 C {lab_pin.sym} 660 130 0 0 {name=l19 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 660 190 0 0 {name=l20 sig_type=std_logic lab=B}
 C {lab_pin.sym} 640 160 0 0 {name=l21 sig_type=std_logic lab=VSS}
@@ -50,6 +54,7 @@ L=184.5
 model=res_high_po
 spiceprefix=X
 mult=1}
+T {1.41 x 184.5 um, Ra / Rc sets the PTAT share} 920 205 0 0 0.15 0.15 {}
 C {lab_pin.sym} 880 130 0 0 {name=l22 sig_type=std_logic lab=B}
 C {lab_pin.sym} 880 190 0 0 {name=l23 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 860 160 0 0 {name=l24 sig_type=std_logic lab=VSS}
@@ -72,6 +77,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {360/3.6 in 12 fingers, W/L 100 in weak inversion, 1296 um2 for 0.6 mV offset sigma} 40 635 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 620 0 1 {name=l25 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 590 0 0 {name=l26 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 560 0 1 {name=l27 sig_type=std_logic lab=TAIL}
@@ -89,6 +95,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {matches MP1} 260 635 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 620 0 1 {name=l29 sig_type=std_logic lab=X}
 C {lab_pin.sym} 200 590 0 0 {name=l30 sig_type=std_logic lab=B}
 C {lab_pin.sym} 240 560 0 1 {name=l31 sig_type=std_logic lab=TAIL}
@@ -106,6 +113,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
+T {10/10 load, degenerated to a third of the pair gm} 480 635 0 0 0.15 0.15 {}
 C {lab_pin.sym} 460 560 0 1 {name=l33 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 420 590 0 0 {name=l34 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 460 620 0 1 {name=l35 sig_type=std_logic lab=S3}
@@ -123,6 +131,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
+T {matches MN3} 700 635 0 0 0.15 0.15 {}
 C {lab_pin.sym} 680 560 0 1 {name=l37 sig_type=std_logic lab=X}
 C {lab_pin.sym} 640 590 0 0 {name=l38 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 680 620 0 1 {name=l39 sig_type=std_logic lab=S4}
@@ -133,6 +142,7 @@ L=955
 model=res_high_po
 spiceprefix=X
 mult=1}
+T {0.69 x 955 um, about 440 k of degeneration} 920 635 0 0 0.15 0.15 {}
 C {lab_pin.sym} 880 560 0 0 {name=l41 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 880 620 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860 590 0 0 {name=l43 sig_type=std_logic lab=VSS}
@@ -142,10 +152,12 @@ L=955
 model=res_high_po
 spiceprefix=X
 mult=1}
+T {matches R3} 1140 635 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 560 0 0 {name=l44 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 1100 620 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 590 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 590 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {20 x 20 um, about 0.8 pF, dominant pole at X} 1360 635 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 560 0 0 {name=l47 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1320 620 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 590 0 0 {name=MN6
@@ -161,6 +173,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
+T {2/2 second stage} 1580 635 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1560 560 0 1 {name=l49 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 1520 590 0 0 {name=l50 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1560 620 0 1 {name=l51 sig_type=std_logic lab=S6}
@@ -171,6 +184,7 @@ L=1910
 model=res_high_po
 spiceprefix=X
 mult=1}
+T {twice R3, so MN6 cannot latch a high-current state} 40 855 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 780 0 0 {name=l53 sig_type=std_logic lab=S6}
 C {lab_pin.sym} 0 840 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 810 0 0 {name=l55 sig_type=std_logic lab=VSS}
@@ -187,6 +201,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {one 2/2 unit, diode of the output mirror} 260 855 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 840 0 1 {name=l56 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 200 810 0 0 {name=l57 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 240 780 0 1 {name=l58 sig_type=std_logic lab=VDD}
@@ -197,6 +212,7 @@ footprint=1206
 device=resistor
 m=1
 lvs_ignore=short}
+T {estimated wire, loop break for the AC testbench} 480 855 0 0 0.15 0.15 {}
 C {lab_pin.sym} 440 780 0 0 {name=l60 sig_type=std_logic lab=GA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 810 0 0 {name=MP5
 W=2
@@ -211,6 +227,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {2 units, amplifier tail from the output mirror} 700 855 0 0 0.15 0.15 {}
 C {lab_pin.sym} 680 840 0 1 {name=l61 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 680 780 0 1 {name=l62 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 810 0 1 {name=l63 sig_type=std_logic lab=VDD}
@@ -227,6 +244,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {15 units, output device} 920 855 0 0 0.15 0.15 {}
 C {lab_pin.sym} 900 840 0 1 {name=l64 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 900 780 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 810 0 1 {name=l66 sig_type=std_logic lab=VDD}
@@ -243,6 +261,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {4 units, about 1 uA of IBN} 1140 855 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1120 840 0 1 {name=l67 sig_type=std_logic lab=IBS}
 C {lab_pin.sym} 1120 780 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 810 0 1 {name=l69 sig_type=std_logic lab=VDD}
@@ -259,6 +278,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {2/1 switch, IBN off until VREF is up} 1360 855 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1340 840 0 1 {name=l70 sig_type=std_logic lab=IBR}
 C {lab_pin.sym} 1300 810 0 0 {name=l71 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1340 780 0 1 {name=l72 sig_type=std_logic lab=IBS}
@@ -276,6 +296,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {2/1 switch, IBN off until the rail check passes} 1580 855 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1560 840 0 1 {name=l74 sig_type=std_logic lab=IBN}
 C {lab_pin.sym} 1520 810 0 0 {name=l75 sig_type=std_logic lab=ROKB}
 C {lab_pin.sym} 1560 780 0 1 {name=l76 sig_type=std_logic lab=IBR}
@@ -305,6 +326,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {2/1, needs VREF + |VTP| of rail to win} 40 1255 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1240 0 1 {name=l78 sig_type=std_logic lab=ROK}
 C {lab_pin.sym} -20 1210 0 0 {name=l79 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 20 1180 0 1 {name=l80 sig_type=std_logic lab=VDD}
@@ -322,6 +344,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
+T {0.42/20, 0.3 uA sink at VREF} 260 1255 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 1180 0 1 {name=l82 sig_type=std_logic lab=ROK}
 C {lab_pin.sym} 200 1210 0 0 {name=l83 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 240 1240 0 1 {name=l84 sig_type=std_logic lab=VSS}
@@ -339,6 +362,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {minimum inverter} 480 1255 0 0 0.15 0.15 {}
 C {lab_pin.sym} 460 1240 0 1 {name=l86 sig_type=std_logic lab=ROKB}
 C {lab_pin.sym} 420 1210 0 0 {name=l87 sig_type=std_logic lab=ROK}
 C {lab_pin.sym} 460 1180 0 1 {name=l88 sig_type=std_logic lab=VDD}
@@ -356,6 +380,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
+T {minimum inverter} 700 1255 0 0 0.15 0.15 {}
 C {lab_pin.sym} 680 1180 0 1 {name=l90 sig_type=std_logic lab=ROKB}
 C {lab_pin.sym} 640 1210 0 0 {name=l91 sig_type=std_logic lab=ROK}
 C {lab_pin.sym} 680 1240 0 1 {name=l92 sig_type=std_logic lab=VSS}
@@ -373,6 +398,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
+T {grounds IBN while it is held off} 920 1255 0 0 0.15 0.15 {}
 C {lab_pin.sym} 900 1180 0 1 {name=l94 sig_type=std_logic lab=IBN}
 C {lab_pin.sym} 860 1210 0 0 {name=l95 sig_type=std_logic lab=ROKB}
 C {lab_pin.sym} 900 1240 0 1 {name=l96 sig_type=std_logic lab=VSS}
@@ -390,6 +416,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
+T {grounds IBN until VREF is up} 1140 1255 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1120 1180 0 1 {name=l98 sig_type=std_logic lab=IBN}
 C {lab_pin.sym} 1080 1210 0 0 {name=l99 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1120 1240 0 1 {name=l100 sig_type=std_logic lab=VSS}
@@ -411,6 +438,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {0.42/20, opened by PDH} 40 1625 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1610 0 1 {name=l102 sig_type=std_logic lab=U1}
 C {lab_pin.sym} -20 1580 0 0 {name=l103 sig_type=std_logic lab=PDH}
 C {lab_pin.sym} 20 1550 0 1 {name=l104 sig_type=std_logic lab=VDD}
@@ -428,6 +456,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {0.42/20, weakens as VREF rises} 260 1625 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 1610 0 1 {name=l106 sig_type=std_logic lab=U2}
 C {lab_pin.sym} 200 1580 0 0 {name=l107 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 240 1550 0 1 {name=l108 sig_type=std_logic lab=U1}
@@ -445,6 +474,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {0.42/20, about 90 nA at 3 V in all} 480 1625 0 0 0.15 0.15 {}
 C {lab_pin.sym} 460 1610 0 1 {name=l110 sig_type=std_logic lab=S}
 C {lab_pin.sym} 420 1580 0 0 {name=l111 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 460 1550 0 1 {name=l112 sig_type=std_logic lab=U2}
@@ -462,6 +492,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
+T {1/4, trips S when VREF passes one threshold} 700 1625 0 0 0.15 0.15 {}
 C {lab_pin.sym} 680 1550 0 1 {name=l114 sig_type=std_logic lab=S}
 C {lab_pin.sym} 640 1580 0 0 {name=l115 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 680 1610 0 1 {name=l116 sig_type=std_logic lab=VSS}
@@ -479,6 +510,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {inverter of S} 920 1625 0 0 0.15 0.15 {}
 C {lab_pin.sym} 900 1610 0 1 {name=l118 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 860 1580 0 0 {name=l119 sig_type=std_logic lab=S}
 C {lab_pin.sym} 900 1550 0 1 {name=l120 sig_type=std_logic lab=VDD}
@@ -496,6 +528,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
+T {inverter of S} 1140 1625 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1120 1550 0 1 {name=l122 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 1080 1580 0 0 {name=l123 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1120 1610 0 1 {name=l124 sig_type=std_logic lab=VSS}
@@ -513,6 +546,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {0.42/4 injector into X} 1360 1625 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1340 1610 0 1 {name=l126 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1300 1580 0 0 {name=l127 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 1340 1550 0 1 {name=l128 sig_type=std_logic lab=VDD}
@@ -530,6 +564,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
+T {0.42/10 precharge of D1} 1580 1625 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1560 1550 0 1 {name=l130 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1580 0 0 {name=l131 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1560 1610 0 1 {name=l132 sig_type=std_logic lab=D1}
@@ -549,6 +584,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {PDH inverter} 40 1935 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1920 0 1 {name=l134 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} -20 1890 0 0 {name=l135 sig_type=std_logic lab=PDH}
 C {lab_pin.sym} 20 1860 0 1 {name=l136 sig_type=std_logic lab=VDD}
@@ -566,6 +602,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
+T {PDH inverter} 260 1935 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 1860 0 1 {name=l138 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 200 1890 0 0 {name=l139 sig_type=std_logic lab=PDH}
 C {lab_pin.sym} 240 1920 0 1 {name=l140 sig_type=std_logic lab=VSS}
@@ -583,6 +620,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+T {1/1, pulls the mirror gates to VDD in power-down} 480 1935 0 0 0.15 0.15 {}
 C {lab_pin.sym} 460 1920 0 1 {name=l142 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 420 1890 0 0 {name=l143 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 460 1860 0 1 {name=l144 sig_type=std_logic lab=VDD}
@@ -600,6 +638,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
+T {grounds S in power-down} 700 1935 0 0 0.15 0.15 {}
 C {lab_pin.sym} 680 1860 0 1 {name=l146 sig_type=std_logic lab=S}
 C {lab_pin.sym} 640 1890 0 0 {name=l147 sig_type=std_logic lab=PDH}
 C {lab_pin.sym} 680 1920 0 1 {name=l148 sig_type=std_logic lab=VSS}
@@ -617,6 +656,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
+T {grounds X in power-down} 920 1935 0 0 0.15 0.15 {}
 C {lab_pin.sym} 900 1860 0 1 {name=l150 sig_type=std_logic lab=X}
 C {lab_pin.sym} 860 1890 0 0 {name=l151 sig_type=std_logic lab=PDH}
 C {lab_pin.sym} 900 1920 0 1 {name=l152 sig_type=std_logic lab=VSS}
@@ -634,6 +674,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
+T {grounds D1 in power-down} 1140 1935 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1120 1860 0 1 {name=l154 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1080 1890 0 0 {name=l155 sig_type=std_logic lab=PDH}
 C {lab_pin.sym} 1120 1920 0 1 {name=l156 sig_type=std_logic lab=VSS}
