@@ -42,4 +42,3 @@ violations=$(figure violations '[0-9]+')
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "violations = $violations"
-

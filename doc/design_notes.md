@@ -6,7 +6,7 @@ These notes keep each design failure met while the limiter was brought up, with 
 
 **Rail locked at 1.44 V by a false shunt (reg, tt_27C).** The reference starts delivering IBN at a rail of 1.1 to 1.4 V. There the comparator's second stage cannot turn its PMOS on hard enough against the mirrored load, so CMP went high, GATE followed, and the shunt held the rail at the level where it happened. We added a rail check to the reference: MP27, gated by VREF, must beat a 0.3 uA sink before MP26 passes IBN, which needs about VREF + |VTP| of rail (2.0 V at ff_70C, 2.4 V at ss_0C). MN30 and MN31 ground IBN while it is held off, because switch leakage alone half-biased the comparator and confused its no-bias detector at a 1.5 V rail.
 
-**False shunt pulse when the bias arrives (startup, tt_27C, 2.3 V GATE pulse at a 2.3 V rail).** From the no-bias state the first stage takes about 7 us to settle, because the clamp MK holds O1 near the mirror node until the tail current pulls it down. The no-bias clamp on the second stage let go within a microsecond, so CMP went high while O1 was still high. The clamp is now released slowly: the inverter's pull-up is two 0.42/20 PMOS in series charging a 1 pF MIM capacitor, so the clamp holds for about 8 us after the bias arrives and engages again at once when it goes. The peak gate voltage during the ramp fell to 0.19 V. The wake-up is not slowed in a way that matters, because the sequencer forces the shunt for 8.5 us anyway.
+**False shunt pulse when the bias arrives (startup, tt_27C, 2.3 V GATE pulse at a 2.3 V rail).** From the no-bias state the first stage takes about 7 us to settle, because the clamp MK holds O1 near the mirror node until the tail current pulls it down. The no-bias clamp on the second stage let go within a microsecond, so CMP went high while O1 was still high. The clamp is now released slowly: the inverter's pull-up is two 0.42/20 PMOS in series charging a 1 pF MIM capacitor, so the clamp holds for about 8 us after the bias arrives and engages again at once when it goes. The peak gate voltage during the ramp fell to 0.19 V. After power-down the clamp keeps CMP low for a few microseconds past the sequencer's 8.5-cycle hold. The rail is below the lower trip then and still charging, so the wake figure stays at 12 to 20 us against 50 us.
 
 **Shunt released after 7.5 clock cycles in the wake testbench, 8.5 in the sequencer's own testbench.** The adc_bridge between the analog CLK pin and the d_cosim model had separate low and high thresholds, and a time step that fell inside the band gave X. Verilog counts both 0 to X and X to 1 as rising edges, so the counter advanced twice on some clock edges and the hold depended on where PD fell in time (6.5 to 8.5 cycles). The bridge now has one threshold at half of VCCD.
 
