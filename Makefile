@@ -13,7 +13,7 @@ SIM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/xschem_lvs/%.spice)
 COSIM        := build/seq/sequencer_cosim.vvp
 
-.PHONY: all build netlists cosim test check signoff tb mc wake seq seq-bench seq-reset seq-flow plots corner-arg seed-arg clean
+.PHONY: all build netlists cosim test check signoff tb mc wake seq seq-bench seq-reset seq-flow plots crossings corner-arg seed-arg clean
 
 all: build
 
@@ -74,6 +74,12 @@ mc: seed-arg build
 wake: build
 	signoff sim $(CONFIG) wake
 
+# CROSSINGS
+# Long and outside CI: every block bench at the crossings of the ranges, the start-up ramps,
+# short PD pulses and the trip sigma at the extreme corners, recorded in doc/crossings.md.
+crossings: build
+	python3 doc/crossings.py
+
 # TESTS
 check:
 	python3 -m pytest -q tests
@@ -84,7 +90,7 @@ signoff: build
 test: check signoff
 
 clean:
-	rm -rf build/xschem build/xschem_lvs build/seq build/signoff
+	rm -rf build/xschem build/xschem_lvs build/seq build/signoff build/crossings
 
 # PLOTS
 # doc/plot_waves.py needs matplotlib, which CI does not install.

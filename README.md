@@ -70,14 +70,14 @@ Rows still open, with their reasons, are in `signoff/pending`.
 
 ## Setting up and running
 
-The machine needs ngspice, xschem, Icarus Verilog, OpenROAD with its flow scripts under `FLOW_HOME`, the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. CI installs the Python packages it uses into `build/venv`.
+The machine needs ngspice (with d_cosim), xschem, Magic, Netgen, OpenROAD with its flow scripts under `FLOW_HOME`, the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. CI installs Icarus Verilog, make and python3-venv when they are missing, and the Python packages it uses into `build/venv`.
 
 ```
-bash .ci/run                 # install, build from source, unit tests, whole sign-off
-make test                    # the test command: unit tests, then signoff run signoff/anilimit.toml
+bash .ci/run                 # install, build from source, unit tests and the whole sign-off
+make tb CORNER=ss_0C         # the whole limiter on transistors at one corner (regulation and wake-up)
 ```
 
-`signoff` judges every row of `signoff/anilimit.limits.toml`, a copy of the locked limits, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+The test command that `.ci/run` calls is `make test`: the unit tests, then `signoff run` on each configuration in `signoff/`. `signoff` prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
 Other targets:
 
@@ -89,6 +89,7 @@ Other targets:
 | `make wake` | wake-up at every corner |
 | `make seq` | the sequencer's self-checking testbench (`seq-bench`), its Icarus reset test (`seq-reset`) and its stock OpenROAD flow on sky130hd (`seq-flow`) |
 | `make plots` | the waveform plots in `doc/` (needs matplotlib) |
+| `make crossings` | every block testbench at the crossings of the specification's ranges, start-up ramps, short PD pulses and the trip sigma at the extreme corners, written to `doc/crossings.md` (long, outside CI) |
 
 ## Files
 
@@ -100,5 +101,5 @@ Other targets:
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints and script |
 | `benches/` | ngspice testbenches, the shared pickup-coil model, the sequencer's testbenches and the reference loop measurement |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests, `cases/`, `fixtures/` and planted faults in `faults/` |
+| `tests/` | unit tests, their inputs in `cases/`, and planted faults in `faults/` |
 | `doc/` | datasheet, design review, design notes and plots |
