@@ -80,8 +80,12 @@ proc lay::via3 {x y} {
 proc lay::device {gen args} {
     variable out
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$gen {*}$args]
-    cellname filepath $cell $out
-    writeall force $cell
+    variable written
+    if {![info exists written($cell)]} {
+        cellname filepath $cell $out
+        writeall force $cell
+        set written($cell) 1
+    }
     return $cell
 }
 
