@@ -34,6 +34,49 @@ build/xschem_lvs/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set lvs_ignore 1; set undo_type memory' -o $(dir $@) $<
 	@test -s $@
 
+# CORE LAYOUT
+# Magic runs each script to its end and exits on the empty input that follows.
+MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+CORE_LEAVES  := build/layout/comparator.mag build/layout/divider.mag
+CORE_LVS     := bandgap comparator divider
+
+.PHONY: core-layout lvs pex
+
+core-layout: build/layout/core.mag
+
+$(CORE_LEAVES): build/layout/%.mag: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(dir $@)
+	$(MAGIC) $< </dev/null
+	@test -s $@
+
+build/layout/core.mag: layout/core.tcl layout/draw.tcl build/layout/bandgap.mag $(CORE_LEAVES)
+	$(MAGIC) $< </dev/null
+	@test -s $@
+
+build/core/core.spice: spice/core.spice $(CORE_LVS:%=build/xschem_lvs/%.spice)
+	@mkdir -p $(dir $@)
+	cat $^ > $@
+
+# Magic names a poly resistor by its width variant and xschem by its W, so
+# the extracted name is rewritten to the schematic's before the match.
+lvs: build/layout/core.mag build/core/core.spice
+	@mkdir -p build/lvs
+	MODE=lvs $(MAGIC) layout/extract.tcl </dev/null
+	sed -E 's/sky130_fd_pr__res_high_po_([0-9])p([0-9]+) /sky130_fd_pr__res_high_po w=\1.\2 /' \
+	    build/lvs/core_layout.spice > build/lvs/core.spice
+	cd build/lvs && netgen -batch lvs "core.spice core" "../core/core.spice core" \
+	    $(NETGEN_SETUP) core_lvs.txt > netgen.log
+	@grep -q "^Final result: Circuits match uniquely\.$$" build/lvs/core_lvs.txt && \
+	    ! grep -q "Property errors" build/lvs/core_lvs.txt || \
+	    { echo "lvs: core does not match, see build/lvs/core_lvs.txt" >&2; exit 1; }
+	@echo "lvs: core matches"
+
+pex: build/layout/core.mag
+	@mkdir -p build/pex
+	MODE=pex $(MAGIC) layout/extract.tcl </dev/null
+	@test -s build/pex/core.spice
+
 # SEQUENCER
 cosim: $(COSIM)
 
@@ -84,7 +127,7 @@ signoff: build
 test: check signoff
 
 clean:
-	rm -rf build/xschem build/xschem_lvs build/seq build/signoff
+	rm -rf build/xschem build/xschem_lvs build/seq build/signoff build/layout build/core build/lvs build/pex
 
 # PLOTS
 # doc/plot_waves.py needs matplotlib, which CI does not install.

@@ -274,7 +274,7 @@ proc lay::place {} {
     }
 }
 
-proc lay::assemble {ports {edge bottom}} {
+proc lay::assemble {ports {edge bottom} {names {}}} {
     variable items
     variable order
     variable rows
@@ -297,7 +297,7 @@ proc lay::assemble {ports {edge bottom}} {
     set hooks {}
     foreach p $pins {
         lassign $p name net side x y kind
-        set ch ${side}_$items($name,row)
+        set ch [expr {[string match *_* $side] ? $side : "${side}_$items($name,row)"}]
         lassign [turn $items($name,orient) $x $y] u
         set ux [expr {$u + $items($name,x)}]
         lappend hooks [list $ch $net $ux $name $x $y $kind]
@@ -311,9 +311,9 @@ proc lay::assemble {ports {edge bottom}} {
         foreach net [lsort -unique $nets] { dict incr count $net }
     }
     set k 0
-    foreach net [concat $ports [lsort [dict keys $count]]] {
+    foreach net [concat $ports $names [lsort [dict keys $count]]] {
         if {[dict exists $trunk $net]} continue
-        if {$net in $ports || [dict get $count $net] > 1} {
+        if {$net in $ports || $net in $names || [dict get $count $net] > 1} {
             dict set trunk $net [expr {$xmin - 1.5 - $k * $trunk_pitch}]
             incr k
         }
@@ -420,8 +420,9 @@ proc lay::assemble {ports {edge bottom}} {
         }
         set y1 [expr {min([tcl::mathfunc::min {*}$ys], 0.0)}]
         set y2 [tcl::mathfunc::max {*}$ys]
-        if {$net in $ports && $edge eq "bottom"} { set y1 $ybottom }
-        if {$net in $ports && $edge eq "top"} { set y2 [expr {$ytop + 1.0}] }
+        set leaves [expr {$net in $ports || $net in $names}]
+        if {$leaves && $edge eq "bottom"} { set y1 $ybottom }
+        if {$leaves && $edge eq "top"} { set y2 [expr {$ytop + 1.0}] }
         rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
         lappend verticals [list $net $x $y1 $y2]
     }
@@ -461,11 +462,19 @@ proc lay::assemble {ports {edge bottom}} {
 
     # PORT LABELS ON THE TRUNK ENDS
     set yport [expr {$edge eq "top" ? $ytop + 0.7 : $ybottom}]
-    foreach net $ports {
+    foreach net [concat $ports $names] {
         set x [dict get $trunk $net]
         rect metal2 [expr {$x - 0.15}] $yport [expr {$x + 0.15}] [expr {$yport + 0.3}]
         label $net c metal2
-        port make
+        if {$net in $ports} { port make }
     }
-    return [list $ybottom $ytop]
+
+    set xright -1e9
+    foreach name $order {
+        lassign [turned_bbox $name] x1 y1 x2 y2
+        set xright [expr {max($xright, $items($name,x) + $x2)}]
+    }
+    set xleft [expr {min($xmin, [tcl::mathfunc::min {*}[dict values $trunk]] - 0.5)}]
+    variable trunks $trunk
+    return [list $xleft [expr {min($ybottom, 0.0)}] $xright [expr {$edge eq "top" ? $ytop + 1.0 : $ytop}]]
 }
