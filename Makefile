@@ -93,3 +93,8 @@ plots: build
 	signoff sim $(CONFIG) wake --corner tt_27C
 	python3 doc/plot_waves.py reg tt_27C
 	python3 doc/plot_waves.py wake tt_27C
+
+# BANDGAP LAYOUT
+build/layout/bandgap.mag: layout/bandgap.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
+	@test -s $@
