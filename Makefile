@@ -37,7 +37,6 @@ build/xschem_lvs/%.spice: cells/%.sch
 # CORE LAYOUT
 # Magic runs each script to its end and exits on the empty input that follows.
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 CORE_LEAVES  := build/layout/comparator.mag build/layout/divider.mag
 CORE_LVS     := bandgap comparator divider
 
@@ -66,7 +65,7 @@ lvs: build/layout/core.mag build/core/core.spice
 	sed -E 's/sky130_fd_pr__res_high_po_([0-9])p([0-9]+) /sky130_fd_pr__res_high_po w=\1.\2 /' \
 	    build/lvs/core_layout.spice > build/lvs/core.spice
 	cd build/lvs && netgen -batch lvs "core.spice core" "../core/core.spice core" \
-	    $(NETGEN_SETUP) core_lvs.txt > netgen.log
+	    ../../layout/lvs_setup.tcl core_lvs.txt > netgen.log
 	@grep -q "^Final result: Circuits match uniquely\.$$" build/lvs/core_lvs.txt && \
 	    ! grep -q "Property errors" build/lvs/core_lvs.txt || \
 	    { echo "lvs: core does not match, see build/lvs/core_lvs.txt" >&2; exit 1; }
