@@ -40,7 +40,7 @@ MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/ma
 CORE_LEAVES  := build/layout/comparator.mag build/layout/divider.mag
 CORE_LVS     := bandgap comparator divider
 
-.PHONY: core-layout lvs pex
+.PHONY: core-layout lvs pex core-plot
 
 core-layout: build/layout/core.mag
 
@@ -75,6 +75,9 @@ pex: build/layout/core.mag
 	@mkdir -p build/pex
 	MODE=pex $(MAGIC) layout/extract.tcl </dev/null
 	@test -s build/pex/core.spice
+
+core-plot: build/layout/core.mag
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
 
 # SEQUENCER
 cosim: $(COSIM)
