@@ -202,8 +202,28 @@ C {lab_pin.sym} 2620 490 0 1 {name=l202 lab=NI}
 C {lab_pin.sym} 2620 550 0 1 {name=l203 lab=BOK}
 C {lab_pin.sym} 2580 520 0 0 {name=l204 lab=NB}
 C {lab_pin.sym} 2620 520 0 1 {name=l205 lab=VDD}
-T {MI2, MI3 0.42/20 in series: slow pull-up, so CB holds the clamp about 8 us after bias arrives} 2710 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 380 0 0 {name=CB model=cap_mim_m3_1 W=22 L=23 MF=1 spiceprefix=X}
+T {MI2, MI3 0.42/20 in series: slow pull-up, so CB holds the clamp about 3 us after bias arrives} 2710 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 380 0 0 {name=CB model=cap_mim_m3_1 W=12 L=13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 350 0 1 {name=l200 lab=BOK}
 C {lab_pin.sym} 2600 410 0 1 {name=l201 lab=VSS}
-T {CB 22x23 um, 1 pF: stage 1 takes about 7 us to settle from the no-bias state, so the clamp is released after it} 2710 370 0 0 0.2 0.2 {}
+T {CB 12x13 um, 0.33 pF (was 22x23): MS3 and MS4 settle stage 1 within 0.5 us of bias, and the clamp must let go
+within the 8-cycle hold after PD, as the reference needs up to 2 us to restart first} 2710 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 100 0 0 {name=MS3 W=2 L=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 1 {name=l210 lab=PG}
+C {lab_pin.sym} 1020 130 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} 980 100 0 0 {name=l212 lab=IBN}
+C {lab_pin.sym} 1020 100 0 1 {name=l213 lab=VSS}
+T {MS3 2/10: 0.1 uA sink from IBN on PG. Without it PG floats up to the rail when M1 is starved and decays
+for about 8 us, and MK then holds O1 high, which is the false start-up shunt} 1110 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 240 0 0 {name=MS4 W=2 L=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 210 0 1 {name=l220 lab=O1}
+C {lab_pin.sym} 1020 270 0 1 {name=l221 lab=VSS}
+C {lab_pin.sym} 980 240 0 0 {name=l222 lab=IBN}
+C {lab_pin.sym} 1020 240 0 1 {name=l223 lab=VSS}
+T {MS4 2/10: matches MS3 on O1, so the two sinks add no offset} 1110 230 0 0 0.2 0.2 {}
