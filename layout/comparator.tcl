@@ -11,6 +11,8 @@ set devices {
     M2A  nfet 10   10  1 n  O1   INN  TAIL VSS
     M2B  nfet 10   10  1 n  O1   INN  TAIL VSS
     M1B  nfet 10   10  1 n  PG   INP  TAIL VSS
+    MS3  nfet 2    10  1 n  PG   IBN  VSS  VSS
+    MS4  nfet 2    10  1 n  O1   IBN  VSS  VSS
     MK   nfet 1    0.5 1 n  VDD  PG   O1   VSS
     MN2  nfet 3.2  4   1 n  O2   IBN  VSS  VSS
     M8   nfet 0.42 0.5 1 n  CMP  O2   VSS  VSS
@@ -30,7 +32,7 @@ set devices {
 }
 # name W L row top bottom
 set capacitors {
-    XCB  22 23 p  BOK VSS
+    XCB  12 13 p  BOK VSS
 }
 
 lay::reset
