@@ -1,11 +1,12 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # SIZES
-set unit_w    1.41     ;# R1 and R2 unit
+set unit      res_high_po_1p41   ;# R1 and R2 unit
 set unit_l    53.6
 set r1_units  23
 set r2_units  16
-set r3_l      427.6    ;# R3 unit, drawn 0.35 um wide
+set r3_unit   res_high_po_0p35
+set r3_l      427.6
 set r3_units  20
 set mp        {pfet_g5v0d10v5 25 0.5 1}   ;# type W L nf
 
@@ -25,16 +26,16 @@ for {set k 0} {$k < $total} {incr k} {
 }
 set pattern [concat D $pattern D]
 
-set array [lay::device res_high_po_1p41 l $unit_l nx [llength $pattern] viagb 100]
-set r3_cell [lay::device res_high_po_0p35 l $r3_l nx $r3_units]
+set array [lay::device $unit l $unit_l nx [llength $pattern] viagb 100]
+set r3_cell [lay::device $r3_unit l $r3_l nx $r3_units]
 
 lay::begin divider
 
 lay::item RA $array main
 lassign [lay::contact_rows $array] ring bottoms tops
 
-# Each string is a serpentine in array order: unit k of a string has node k
-# at its bottom when k is even.
+# Each string runs as a serpentine in array order, so unit k of a string has
+# node k at its bottom when k is even.
 set nodes(R1) [list TAP]
 for {set k 1} {$k < $r1_units} {incr k} { lappend nodes(R1) r1_$k }
 lappend nodes(R1) TOP
@@ -59,6 +60,7 @@ foreach kind $pattern bottom $bottoms top $tops {
     lassign [lay::center $top] x y
     lay::pin RA $upper hi $x $y
 }
+# Array guard ring to VSS
 lassign [lay::bounds $ring] x1 y1 x2 y2
 set yc [expr {($y1 + $y2) / 2.0}]
 lay::extra RA metal1 [expr {$x1 - 1.0}] [expr {$yc - 0.115}] [expr {$x1 + 0.1}] [expr {$yc + 0.115}]
@@ -79,6 +81,8 @@ for {set k 0} {$k < $r3_units - 1} {incr k} {
     lassign [lindex $ends [expr {$k + 1}]] bx1 by1 bx2 by2
     lay::extra R3 metal1 [expr {$ax1 - 0.03}] [expr {$ay1 - 0.03}] [expr {$bx2 + 0.03}] [expr {$ay2 + 0.03}]
 }
+# TAP is taken at the outer end of its pad and CMP at the inner end, so
+# that their drops do not meet.
 lassign [lindex $uppers 0] x1 y1 x2 y2
 lassign [lay::center [lindex $uppers 0]] x
 lay::pin R3 TAP lo $x [expr {$y2 - 0.3}]

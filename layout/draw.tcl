@@ -1,9 +1,3 @@
-# Placement and channel wiring shared by the core's cell scripts.
-# Lengths are in um. Devices sit in rows, every row has a wiring channel below
-# (lo) and above (hi). A pin is joined by a metal2 drop to a metal3 track of its
-# channel, and nets that reach several channels or leave the cell get a metal2
-# trunk left of the rows.
-
 namespace eval lay {
     variable out build/layout
     variable pitch 0.8         ;# metal3 track pitch
@@ -89,8 +83,7 @@ proc lay::device {gen args} {
     return $cell
 }
 
-# Rectangles of one layer in a saved cell, in um, or every layer but the
-# checkpaint when layer is empty.
+# Rectangles of a saved cell in um, every layer but the checkpaint by default
 proc lay::rects {cell {layer ""}} {
     variable out
     set f [open $out/$cell.mag]
@@ -112,7 +105,7 @@ proc lay::rects {cell {layer ""}} {
     return $found
 }
 
-# Labels of a saved cell: name layer x1 y1 x2 y2, in um.
+# Labels of a saved cell
 proc lay::labels {cell} {
     variable out
     set f [open $out/$cell.mag]
@@ -146,7 +139,7 @@ proc lay::center {r} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# Contact rectangles grouped in rows of equal bottom edge, lowest first.
+# Contact rows, lowest first
 proc lay::contact_rows {cell} {
     set byrow [dict create]
     foreach r [rects $cell viali] {
@@ -161,8 +154,7 @@ proc lay::contact_rows {cell} {
 }
 
 # ITEMS
-# An item is one placed cell. Pins and extra paint are kept in the cell's own
-# frame until the item is placed.
+# Pins and extra paint stay in the cell's own frame until the item is placed.
 proc lay::item {name cell row {orient 0}} {
     variable items
     variable order
@@ -182,9 +174,8 @@ proc lay::grow {name x1 y1 x2 y2} {
         [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
 }
 
-# A pin joins net to the channel on one side (lo or hi) of its row.
-# kind m1: a via1 lands on metal1; m2: the drop starts on metal2; m3: a via2
-# lands on metal3.
+# The side is lo or hi of the item's row, or a channel's own name. The kind is
+# the layer the drop lands on (m1, m2 or m3).
 proc lay::pin {name net side x y {kind m1}} {
     variable pins
     lappend pins [list $name $net $side $x $y $kind]
@@ -255,7 +246,9 @@ proc lay::mos {name gen w l nf row d g s b} {
 }
 
 # ASSEMBLY
-# Rows are stacked in the order they were first used, bottom first.
+# Rows stack bottom up in the order of first use, each between a lo and a hi
+# channel of metal3 tracks. A pin drops to its track on metal2. Nets that
+# reach two channels, and the ports, get a metal2 trunk left of the rows.
 proc lay::place {} {
     variable items
     variable order
