@@ -32,6 +32,7 @@ set k 0
 foreach entry $labels {
     lassign $entry port layer x1 y1 x2 y2
     if {![dict exists [dict get $joins bandgap] $port]} continue
+    if {$layer ne "metal2"} { error "bandgap port $port is on $layer, not metal2" }
     set net [dict get [dict get $joins bandgap] $port]
     set y [expr {($y1 + $y2) / 2.0}]
     set x [expr {$bx2 + 1.5 + $k * 0.9}]
