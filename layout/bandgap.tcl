@@ -112,6 +112,25 @@ proc mcon {x y} {
     square viali $x $y 17
 }
 
+# A p+ substrate ring on locali, its outer edge on the given box
+proc tap_ring {x1 y1 x2 y2} {
+    set w 58
+    set c [expr {$w / 2}]
+    rect mvpsubdiff $x1 $y1 $x2 [expr {$y1 + $w}]
+    rect mvpsubdiff $x1 [expr {$y2 - $w}] $x2 $y2
+    rect mvpsubdiff $x1 $y1 [expr {$x1 + $w}] $y2
+    rect mvpsubdiff [expr {$x2 - $w}] $y1 $x2 $y2
+    rect locali [expr {$x1 + $c - 17}] [expr {$y1 + $c - 17}] [expr {$x2 - $c + 17}] [expr {$y1 + $c + 17}]
+    rect locali [expr {$x1 + $c - 17}] [expr {$y2 - $c - 17}] [expr {$x2 - $c + 17}] [expr {$y2 - $c + 17}]
+    rect locali [expr {$x1 + $c - 17}] [expr {$y1 + $c - 17}] [expr {$x1 + $c + 17}] [expr {$y2 - $c + 17}]
+    rect locali [expr {$x2 - $c - 17}] [expr {$y1 + $c - 17}] [expr {$x2 - $c + 17}] [expr {$y2 - $c + 17}]
+    set end 108
+    rect mvpsubdiffcont [expr {$x1 + $end}] [expr {$y1 + $c - 17}] [expr {$x2 - $end}] [expr {$y1 + $c + 17}]
+    rect mvpsubdiffcont [expr {$x1 + $end}] [expr {$y2 - $c - 17}] [expr {$x2 - $end}] [expr {$y2 - $c + 17}]
+    rect mvpsubdiffcont [expr {$x1 + $c - 17}] [expr {$y1 + $end}] [expr {$x1 + $c + 17}] [expr {$y2 - $end}]
+    rect mvpsubdiffcont [expr {$x2 - $c - 17}] [expr {$y1 + $end}] [expr {$x2 - $c + 17}] [expr {$y2 - $end}]
+}
+
 # DEVICE GENERATION
 # Each generated cell is written at once and read back, so that the script
 # wires to the shapes that the generator really drew.
@@ -209,7 +228,7 @@ proc mos_row {parts x y below above {tie 0} {common_gate {}}} {
     foreach {name index} $parts {
         lassign $mos($name) type w l nf count drain gate source
         set extra {}
-        if {$first && $tie} {set extra {viagl 100}}
+        if {($first && $tie) || $type eq "nfet"} {set extra {viagl 100}}
         set def [mos_cell $name $extra]
         lassign [bbox $def] bx1 by1 bx2 by2
         set ox [expr {$x - $bx1}]
@@ -235,6 +254,10 @@ proc mos_row {parts x y below above {tie 0} {common_gate {}}} {
             pin $gate [expr {$ox + [lindex $middle 0]}] $gy up $above
         } else {
             lappend gate_points [expr {$ox + [lindex $middle 0]}] $gy
+        }
+        if {$type eq "nfet"} {
+            lassign [lindex [columns $def {mvpsubdiffcont}] 0] tx ty1
+            pin VSS [expr {$ox + $tx}] [expr {$oy + $ty1 + 60}] down $below
         }
         if {$first && $tie} {
             set tap [lindex [columns $def {mvnsubdiffcont}] 0]
@@ -308,7 +331,7 @@ proc spread {names} {
 # segment and at the bottom after an odd one. Neighbours are joined on
 # metal1, interleaved ones on metal2 over the other chain's heads, one track
 # for each chain so that the jumpers never cross.
-proc res_block {chains x y below above} {
+proc res_cell {chains} {
     global res
     set order {DUMMY}
     set names {}
@@ -334,6 +357,12 @@ proc res_block {chains x y below above} {
     }
     set width [string map {. p} [format %04.2f $w]]
     set def [generate sky130_fd_pr__res_high_po_$width [list w $w l [format %.4f $length] nx [llength $order]]]
+    return [list $def $order $names]
+}
+
+proc res_block {chains x y below above} {
+    global res
+    lassign [res_cell $chains] def order names
     lassign [bbox $def] bx1 by1 bx2 by2
     set ox [expr {$x - $bx1}]
     set oy [expr {$y - $by1}]
@@ -388,11 +417,7 @@ proc res_block {chains x y below above} {
 }
 
 proc res_height {chains} {
-    global res
-    set name [lindex $chains 0 0]
-    lassign $res($name) w l segments
-    set width [string map {. p} [format %04.2f $w]]
-    set def [generate sky130_fd_pr__res_high_po_$width [list w $w l [format %.4f [expr {double($l) / $segments}]] nx 2]]
+    lassign [res_cell $chains] def
     lassign [bbox $def] bx1 by1 bx2 by2
     return [expr {$by2 - $by1}]
 }
@@ -419,6 +444,7 @@ proc channel_nets {} {
     }
     lappend c(0,down) VSS
     lappend c(1,up) VSS
+    lappend c(2,down) VSS
     set rows [list 1 $nmos_row 2 $pair_row 3 $mirror_row 4 $small_pmos_row]
     foreach {below names} $rows {
         foreach name $names {
@@ -522,7 +548,8 @@ set row_h(1) [expr {max([res_height {{RA RB}}], [res_height {{R3 R4} R6}])}]
 set row_y(2) [expr {$row_y(1) + $row_h(1) + $channel_height(1)}]
 set row_h(2) [row_height [parts_of $nmos_row]]
 set row_y(3) [expr {$row_y(2) + $row_h(2) + $channel_height(2)}]
-set row_h(3) [row_height [parts_of $pair_row]]
+set ring_margin [um 1.5]
+set row_h(3) [expr {[row_height [parts_of $pair_row]] + 2 * $ring_margin}]
 set row_y(4) [expr {$row_y(3) + $row_h(3) + $channel_height(3)}]
 set row_h(4) [row_height [parts_of $mirror_row]]
 set row_y(5) [expr {$row_y(4) + $row_h(4) + $channel_height(4)}]
@@ -541,7 +568,14 @@ set right $x
 set x [mos_row [parts_of $nmos_row] $gap $row_y(2) 1 2]
 set right [expr {max($right, $x)}]
 set pair_parts {MP1 0 MP2 0 MP2 1 MP1 1}
-set x [mos_row $pair_parts $gap $row_y(3) 2 3 1]
+set x [mos_row $pair_parts [expr {$gap + $ring_margin}] [expr {$row_y(3) + $ring_margin}] 2 3 1]
+set x [expr {$x + $ring_margin}]
+tap_ring $gap $row_y(3) $x [expr {$row_y(3) + $row_h(3)}]
+set tie_x [expr {$gap + 29}]
+set tie_y [expr {$row_y(3) + [um 1.0]}]
+mcon $tie_x $tie_y
+square metal1 $tie_x $tie_y 30
+pin VSS $tie_x $tie_y down 2
 set right [expr {max($right, $x)}]
 set mirror_parts [spread $mirror_row]
 set x [mos_row $mirror_parts $gap $row_y(4) 3 4 1 [list GA [expr {[lsearch $mirror_parts MP7] / 2}]]]
