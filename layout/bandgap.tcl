@@ -46,7 +46,8 @@ set res_table {
     R6 0.69 1910  24 VSS S6
 }
 
-set cap_table {XCC 20 20 X VSS}
+set cap_table {XCC 20 20 X VSS}      ;# name w l top bottom
+set emitter_nets {A E2}              ;# Q1, Q2
 
 # ROWS
 set pair_row   {MP1 MP2}
@@ -218,9 +219,10 @@ proc mos_cell {name {extra {}}} {
     return [generate sky130_fd_pr__${type}_g5v0d10v5 [concat [list w $w l $l nf $nf botc 0] $extra]]
 }
 
-# Place a row of MOS parts with their lower edges at y. The first part gets
-# metal1 on its left well tap, joined to its left stripe, which must carry the
-# well's net. Returns the right edge.
+# Place a row of MOS parts with their lower edges at y and return the right
+# edge. With tie set, the left well tap of the first part is joined on metal1
+# to its left stripe, which must carry the well's net. Every NMOS gets metal1
+# on its left substrate tap, tied down to VSS.
 proc mos_row {parts x y below above {tie 0} {common_gate {}}} {
     global mos
     set first 1
@@ -228,7 +230,7 @@ proc mos_row {parts x y below above {tie 0} {common_gate {}}} {
     foreach {name index} $parts {
         lassign $mos($name) type w l nf count drain gate source
         set extra {}
-        if {($first && $tie) || $type eq "nfet"} {set extra {viagl 100}}
+        if {$type eq "nfet"} {set extra {viagl 100}}
         set def [mos_cell $name $extra]
         lassign [bbox $def] bx1 by1 bx2 by2
         set ox [expr {$x - $bx1}]
@@ -260,10 +262,11 @@ proc mos_row {parts x y below above {tie 0} {common_gate {}}} {
             pin VSS [expr {$ox + $tx}] [expr {$oy + $ty1 + 60}] down $below
         }
         if {$first && $tie} {
-            set tap [lindex [columns $def {mvnsubdiffcont}] 0]
+            set tx [expr {$ox + [lindex [columns $def {mvnsubdiffcont}] 0 0]}]
             lassign [lindex $stripes 0] sx sy1 sy2
             set ym [expr {$oy + ($sy1 + $sy2) / 2}]
-            rect metal1 [expr {$ox + [lindex $tap 0]}] [expr {$ym - 30}] [expr {$ox + $sx}] [expr {$ym + 30}]
+            mcon $tx $ym
+            rect metal1 [expr {$tx - 27}] [expr {$ym - 30}] [expr {$ox + $sx}] [expr {$ym + 30}]
         }
         set first 0
         set x [expr {$ox + $bx2}]
@@ -444,6 +447,7 @@ proc channel_nets {} {
     }
     lappend c(0,down) VSS
     lappend c(1,up) VSS
+    lappend c(1,down) VSS
     lappend c(2,down) VSS
     set rows [list 1 $nmos_row 2 $pair_row 3 $mirror_row 4 $small_pmos_row]
     foreach {below names} $rows {
@@ -602,6 +606,8 @@ foreach ch {0 1 2 3 4 5} {
 }
 
 # Nets on more than one track, or leaving the cell, get a metal3 trunk.
+lassign $emitter_nets q1_net q2_net
+set row0_nets [list $q1_net $q2_net $cap_top]
 set groups {}
 foreach p $pins {
     lassign $p net x y direction ch
@@ -610,11 +616,11 @@ foreach p $pins {
 }
 set trunk_nets {}
 dict for {net list} $groups {
-    if {[llength [lsort -unique $list]] > 1 || $net in $ports || $net in {A E2 X}} {
+    if {[llength [lsort -unique $list]] > 1 || $net in $ports || $net in $row0_nets} {
         lappend trunk_nets $net
     }
 }
-foreach net [concat $ports {A E2 X}] {
+foreach net [concat $ports $row0_nets] {
     if {$net ni $trunk_nets} {lappend trunk_nets $net}
 }
 set trunk_nets [lsort $trunk_nets]
@@ -652,26 +658,28 @@ dict for {key xs} $span {
 
 # pnp and MIM connections
 lassign [emitter 5 1] ex ey
-rect metal2 [expr {$ex - 100}] [expr {$ey - 100}] $trunk_x(E2) [expr {$ey + 100}]
-via2 $trunk_x(E2) $ey
-lappend trunk_ys(E2) $ey
+rect metal2 [expr {$ex - 100}] [expr {$ey - 100}] $trunk_x($q2_net) [expr {$ey + 100}]
+via2 $trunk_x($q2_net) $ey
+lappend trunk_ys($q2_net) $ey
 
 set ax [expr {$array_end + [um 1.0]}]
 rect metal3 [expr {$qx + 100}] [expr {$qy - 60}] $ax [expr {$qy + 60}]
 via2 $ax $qy
-rect metal2 $ax [expr {$qy - 30}] $trunk_x(A) [expr {$qy + 30}]
-via2 $trunk_x(A) $qy
-lappend trunk_ys(A) $qy
+rect metal2 $ax [expr {$qy - 30}] $trunk_x($q1_net) [expr {$qy + 30}]
+via2 $trunk_x($q1_net) $qy
+lappend trunk_ys($q1_net) $qy
 
 set plate [lindex [columns $cap_def mimcapcontact] 0]
 lassign $plate px py1 py2
 set px [expr {$cap_x + $px}]
 set riser_y [expr {$cap_y + $cy2 + [um 2.0]}]
 rect metal4 [expr {$px - 100}] [expr {$cap_y + $py2 - 200}] [expr {$px + 100}] [expr {$riser_y + 100}]
-rect metal4 [expr {$px - 100}] [expr {$riser_y - 100}] $trunk_x(X) [expr {$riser_y + 100}]
-via3 $trunk_x(X) $riser_y
-lappend trunk_ys(X) $riser_y
+rect metal4 [expr {$px - 100}] [expr {$riser_y - 100}] $trunk_x($cap_top) [expr {$riser_y + 100}]
+via3 $trunk_x($cap_top) $riser_y
+lappend trunk_ys($cap_top) $riser_y
 
+# The bottom plate goes straight down to the VSS rail.
+if {$cap_bottom ne "VSS"} {error "$cap_name: bottom plate must be on VSS"}
 set tab_x [expr {$cap_x + ($cx1 + $cx2) / 2}]
 rect metal3 [expr {$tab_x - 200}] [expr {$rail_width / 2}] [expr {$tab_x + 200}] [expr {$cap_y + $cy1 + 100}]
 via2 $tab_x [expr {$rail_width / 2}]
