@@ -50,6 +50,9 @@ set cap_table {XCC 20 20 X VSS}      ;# name w l top bottom
 set emitter_nets {A E2}              ;# Q1, Q2
 
 # ROWS
+# A resistor block is a list of groups, and the chains of a group are
+# interleaved segment by segment.
+set res_blocks {{{RA RB}} {RC} {{R3 R4} R6}}
 set pair_row   {MP1 MP2}
 set mirror_row {MP7 MP5 MP8 MP9}
 set small_pmos_row {MP27 MP29 MP25 MP15 MP20 MP17 MP11 MP12 MP13 MP10 MP26}
@@ -440,7 +443,7 @@ set pnp_cell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
 proc channel_nets {} {
     global mos res pair_row mirror_row small_pmos_row nmos_row
     set c(0,down) {}; set c(0,up) {}
-    foreach name {RA RB RC R3 R4 R6} {
+    foreach name [array names res] {
         lassign $res($name) w l segments start end
         lappend c(0,down) $start
         if {$segments % 2 == 0} {lappend c(0,down) $end} else {lappend c(1,up) $end}
@@ -548,7 +551,8 @@ rect metal2 [expr {$qx - 194}] [expr {$qy - 48}] [expr {$qx + 198}] [expr {$qy +
 
 # ROW 1: RESISTORS
 set row_y(1) [expr {$array_top + $channel_height(0)}]
-set row_h(1) [expr {max([res_height {{RA RB}}], [res_height {{R3 R4} R6}])}]
+set row_h(1) 0
+foreach block $res_blocks {set row_h(1) [expr {max($row_h(1), [res_height $block])}]}
 set row_y(2) [expr {$row_y(1) + $row_h(1) + $channel_height(1)}]
 set row_h(2) [row_height [parts_of $nmos_row]]
 set row_y(3) [expr {$row_y(2) + $row_h(2) + $channel_height(2)}]
@@ -562,10 +566,10 @@ set top_y [expr {$row_y(5) + $row_h(5) + $channel_height(5) + $rail_width}]
 set row_h(0) $array_top
 set row_y(0) 0
 
-set x $gap
-set x [res_block {{RA RB}} $x $row_y(1) 0 1]
-set x [res_block {RC} [expr {$x + $gap}] $row_y(1) 0 1]
-set x [res_block {{R3 R4} R6} [expr {$x + $gap}] $row_y(1) 0 1]
+set x 0
+foreach block $res_blocks {
+    set x [res_block $block [expr {$x + $gap}] $row_y(1) 0 1]
+}
 set right $x
 
 # ROWS 2 TO 5: MOS
