@@ -54,6 +54,7 @@ set emitter_nets {A E2}              ;# Q1, Q2
 # interleaved segment by segment.
 set res_blocks {{{RA RB}} {RC} {{R3 R4} R6}}
 set pair_row   {MP1 MP2}
+set pair_order {MP1 0 MP2 0 MP2 1 MP1 1}   ;# common centroid
 set mirror_row {MP7 MP5 MP8 MP9}
 set small_pmos_row {MP27 MP29 MP25 MP15 MP20 MP17 MP11 MP12 MP13 MP10 MP26}
 set nmos_row {MN24 MN3 MN4 MN6 MN14 MN28 MN29 MN30 MN31 MN25 MN21 MN16 MN18 MN19}
@@ -61,10 +62,10 @@ set ports {VDD VSS PDH VREF IBN}
 
 # SETUP
 set out_dir [file normalize [file join [file dirname [info script]] .. build layout]]
-# Remove the cell of an earlier run first, because load would read it and
-# the script would paint over it.
 file mkdir $out_dir
 cd $out_dir
+# Remove the cell of an earlier run first, because load would read it and
+# the script would paint over it.
 file delete -force bandgap.mag
 drc off
 snap internal
@@ -180,7 +181,7 @@ proc read_geometry {def} {
     return [list bbox $bbox shapes $shapes]
 }
 
-# Centre lines of the shapes on the given layers, sorted left to right.
+# Centre lines of the shapes on the given layers, sorted left to right
 proc columns {def layers} {
     global geometry
     set shapes [dict get $geometry($def) shapes]
@@ -575,8 +576,7 @@ set right $x
 # ROWS 2 TO 5: MOS
 set x [mos_row [parts_of $nmos_row] $gap $row_y(2) 1 2]
 set right [expr {max($right, $x)}]
-set pair_parts {MP1 0 MP2 0 MP2 1 MP1 1}
-set x [mos_row $pair_parts [expr {$gap + $ring_margin}] [expr {$row_y(3) + $ring_margin}] 2 3 1]
+set x [mos_row $pair_order [expr {$gap + $ring_margin}] [expr {$row_y(3) + $ring_margin}] 2 3 1]
 set x [expr {$x + $ring_margin}]
 tap_ring $gap $row_y(3) $x [expr {$row_y(3) + $row_h(3)}]
 set tie_x [expr {$gap + 29}]
