@@ -46,10 +46,15 @@ set res_table {
     R6 0.69 1910  24 VSS S6
 }
 
-set cap_table {XCC 20 20 X VSS}
+set cap_table {XCC 20 20 X VSS}      ;# name w l top bottom
+set emitter_nets {A E2}              ;# Q1, Q2
 
 # ROWS
+# A resistor block is a list of groups, and the chains of a group are
+# interleaved segment by segment.
+set res_blocks {{{RA RB}} {RC} {{R3 R4} R6}}
 set pair_row   {MP1 MP2}
+set pair_order {MP1 0 MP2 0 MP2 1 MP1 1}   ;# common centroid
 set mirror_row {MP7 MP5 MP8 MP9}
 set small_pmos_row {MP27 MP29 MP25 MP15 MP20 MP17 MP11 MP12 MP13 MP10 MP26}
 set nmos_row {MN24 MN3 MN4 MN6 MN14 MN28 MN29 MN30 MN31 MN25 MN21 MN16 MN18 MN19}
@@ -57,10 +62,10 @@ set ports {VDD VSS PDH VREF IBN}
 
 # SETUP
 set out_dir [file normalize [file join [file dirname [info script]] .. build layout]]
-# Remove the cell of an earlier run first, because load would read it and
-# the script would paint over it.
 file mkdir $out_dir
 cd $out_dir
+# Remove the cell of an earlier run first, because load would read it and
+# the script would paint over it.
 file delete -force bandgap.mag
 drc off
 snap internal
@@ -112,6 +117,25 @@ proc mcon {x y} {
     square viali $x $y 17
 }
 
+# A p+ substrate ring on locali, its outer edge on the given box
+proc tap_ring {x1 y1 x2 y2} {
+    set w 58
+    set c [expr {$w / 2}]
+    rect mvpsubdiff $x1 $y1 $x2 [expr {$y1 + $w}]
+    rect mvpsubdiff $x1 [expr {$y2 - $w}] $x2 $y2
+    rect mvpsubdiff $x1 $y1 [expr {$x1 + $w}] $y2
+    rect mvpsubdiff [expr {$x2 - $w}] $y1 $x2 $y2
+    rect locali [expr {$x1 + $c - 17}] [expr {$y1 + $c - 17}] [expr {$x2 - $c + 17}] [expr {$y1 + $c + 17}]
+    rect locali [expr {$x1 + $c - 17}] [expr {$y2 - $c - 17}] [expr {$x2 - $c + 17}] [expr {$y2 - $c + 17}]
+    rect locali [expr {$x1 + $c - 17}] [expr {$y1 + $c - 17}] [expr {$x1 + $c + 17}] [expr {$y2 - $c + 17}]
+    rect locali [expr {$x2 - $c - 17}] [expr {$y1 + $c - 17}] [expr {$x2 - $c + 17}] [expr {$y2 - $c + 17}]
+    set end 108
+    rect mvpsubdiffcont [expr {$x1 + $end}] [expr {$y1 + $c - 17}] [expr {$x2 - $end}] [expr {$y1 + $c + 17}]
+    rect mvpsubdiffcont [expr {$x1 + $end}] [expr {$y2 - $c - 17}] [expr {$x2 - $end}] [expr {$y2 - $c + 17}]
+    rect mvpsubdiffcont [expr {$x1 + $c - 17}] [expr {$y1 + $end}] [expr {$x1 + $c + 17}] [expr {$y2 - $end}]
+    rect mvpsubdiffcont [expr {$x2 - $c - 17}] [expr {$y1 + $end}] [expr {$x2 - $c + 17}] [expr {$y2 - $end}]
+}
+
 # DEVICE GENERATION
 # Each generated cell is written at once and read back, so that the script
 # wires to the shapes that the generator really drew.
@@ -157,7 +181,7 @@ proc read_geometry {def} {
     return [list bbox $bbox shapes $shapes]
 }
 
-# Centre lines of the shapes on the given layers, sorted left to right.
+# Centre lines of the shapes on the given layers, sorted left to right
 proc columns {def layers} {
     global geometry
     set shapes [dict get $geometry($def) shapes]
@@ -199,9 +223,10 @@ proc mos_cell {name {extra {}}} {
     return [generate sky130_fd_pr__${type}_g5v0d10v5 [concat [list w $w l $l nf $nf botc 0] $extra]]
 }
 
-# Place a row of MOS parts with their lower edges at y. The first part gets
-# metal1 on its left well tap, joined to its left stripe, which must carry the
-# well's net. Returns the right edge.
+# Place a row of MOS parts with their lower edges at y and return the right
+# edge. With tie set, the left well tap of the first part is joined on metal1
+# to its left stripe, which must carry the well's net. Every NMOS gets metal1
+# on its left substrate tap, tied down to VSS.
 proc mos_row {parts x y below above {tie 0} {common_gate {}}} {
     global mos
     set first 1
@@ -209,7 +234,7 @@ proc mos_row {parts x y below above {tie 0} {common_gate {}}} {
     foreach {name index} $parts {
         lassign $mos($name) type w l nf count drain gate source
         set extra {}
-        if {$first && $tie} {set extra {viagl 100}}
+        if {$type eq "nfet"} {set extra {viagl 100}}
         set def [mos_cell $name $extra]
         lassign [bbox $def] bx1 by1 bx2 by2
         set ox [expr {$x - $bx1}]
@@ -236,11 +261,16 @@ proc mos_row {parts x y below above {tie 0} {common_gate {}}} {
         } else {
             lappend gate_points [expr {$ox + [lindex $middle 0]}] $gy
         }
+        if {$type eq "nfet"} {
+            lassign [lindex [columns $def {mvpsubdiffcont}] 0] tx ty1
+            pin VSS [expr {$ox + $tx}] [expr {$oy + $ty1 + 60}] down $below
+        }
         if {$first && $tie} {
-            set tap [lindex [columns $def {mvnsubdiffcont}] 0]
+            set tx [expr {$ox + [lindex [columns $def {mvnsubdiffcont}] 0 0]}]
             lassign [lindex $stripes 0] sx sy1 sy2
             set ym [expr {$oy + ($sy1 + $sy2) / 2}]
-            rect metal1 [expr {$ox + [lindex $tap 0]}] [expr {$ym - 30}] [expr {$ox + $sx}] [expr {$ym + 30}]
+            mcon $tx $ym
+            rect metal1 [expr {$tx - 27}] [expr {$ym - 30}] [expr {$ox + $sx}] [expr {$ym + 30}]
         }
         set first 0
         set x [expr {$ox + $bx2}]
@@ -308,7 +338,7 @@ proc spread {names} {
 # segment and at the bottom after an odd one. Neighbours are joined on
 # metal1, interleaved ones on metal2 over the other chain's heads, one track
 # for each chain so that the jumpers never cross.
-proc res_block {chains x y below above} {
+proc res_cell {chains} {
     global res
     set order {DUMMY}
     set names {}
@@ -334,6 +364,12 @@ proc res_block {chains x y below above} {
     }
     set width [string map {. p} [format %04.2f $w]]
     set def [generate sky130_fd_pr__res_high_po_$width [list w $w l [format %.4f $length] nx [llength $order]]]
+    return [list $def $order $names]
+}
+
+proc res_block {chains x y below above} {
+    global res
+    lassign [res_cell $chains] def order names
     lassign [bbox $def] bx1 by1 bx2 by2
     set ox [expr {$x - $bx1}]
     set oy [expr {$y - $by1}]
@@ -388,11 +424,7 @@ proc res_block {chains x y below above} {
 }
 
 proc res_height {chains} {
-    global res
-    set name [lindex $chains 0 0]
-    lassign $res($name) w l segments
-    set width [string map {. p} [format %04.2f $w]]
-    set def [generate sky130_fd_pr__res_high_po_$width [list w $w l [format %.4f [expr {double($l) / $segments}]] nx 2]]
+    lassign [res_cell $chains] def
     lassign [bbox $def] bx1 by1 bx2 by2
     return [expr {$by2 - $by1}]
 }
@@ -412,13 +444,15 @@ set pnp_cell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
 proc channel_nets {} {
     global mos res pair_row mirror_row small_pmos_row nmos_row
     set c(0,down) {}; set c(0,up) {}
-    foreach name {RA RB RC R3 R4 R6} {
+    foreach name [array names res] {
         lassign $res($name) w l segments start end
         lappend c(0,down) $start
         if {$segments % 2 == 0} {lappend c(0,down) $end} else {lappend c(1,up) $end}
     }
     lappend c(0,down) VSS
     lappend c(1,up) VSS
+    lappend c(1,down) VSS
+    lappend c(2,down) VSS
     set rows [list 1 $nmos_row 2 $pair_row 3 $mirror_row 4 $small_pmos_row]
     foreach {below names} $rows {
         foreach name $names {
@@ -518,11 +552,13 @@ rect metal2 [expr {$qx - 194}] [expr {$qy - 48}] [expr {$qx + 198}] [expr {$qy +
 
 # ROW 1: RESISTORS
 set row_y(1) [expr {$array_top + $channel_height(0)}]
-set row_h(1) [expr {max([res_height {{RA RB}}], [res_height {{R3 R4} R6}])}]
+set row_h(1) 0
+foreach block $res_blocks {set row_h(1) [expr {max($row_h(1), [res_height $block])}]}
 set row_y(2) [expr {$row_y(1) + $row_h(1) + $channel_height(1)}]
 set row_h(2) [row_height [parts_of $nmos_row]]
 set row_y(3) [expr {$row_y(2) + $row_h(2) + $channel_height(2)}]
-set row_h(3) [row_height [parts_of $pair_row]]
+set ring_margin [um 1.5]
+set row_h(3) [expr {[row_height [parts_of $pair_row]] + 2 * $ring_margin}]
 set row_y(4) [expr {$row_y(3) + $row_h(3) + $channel_height(3)}]
 set row_h(4) [row_height [parts_of $mirror_row]]
 set row_y(5) [expr {$row_y(4) + $row_h(4) + $channel_height(4)}]
@@ -531,17 +567,23 @@ set top_y [expr {$row_y(5) + $row_h(5) + $channel_height(5) + $rail_width}]
 set row_h(0) $array_top
 set row_y(0) 0
 
-set x $gap
-set x [res_block {{RA RB}} $x $row_y(1) 0 1]
-set x [res_block {RC} [expr {$x + $gap}] $row_y(1) 0 1]
-set x [res_block {{R3 R4} R6} [expr {$x + $gap}] $row_y(1) 0 1]
+set x 0
+foreach block $res_blocks {
+    set x [res_block $block [expr {$x + $gap}] $row_y(1) 0 1]
+}
 set right $x
 
 # ROWS 2 TO 5: MOS
 set x [mos_row [parts_of $nmos_row] $gap $row_y(2) 1 2]
 set right [expr {max($right, $x)}]
-set pair_parts {MP1 0 MP2 0 MP2 1 MP1 1}
-set x [mos_row $pair_parts $gap $row_y(3) 2 3 1]
+set x [mos_row $pair_order [expr {$gap + $ring_margin}] [expr {$row_y(3) + $ring_margin}] 2 3 1]
+set x [expr {$x + $ring_margin}]
+tap_ring $gap $row_y(3) $x [expr {$row_y(3) + $row_h(3)}]
+set tie_x [expr {$gap + 29}]
+set tie_y [expr {$row_y(3) + [um 1.0]}]
+mcon $tie_x $tie_y
+square metal1 $tie_x $tie_y 30
+pin VSS $tie_x $tie_y down 2
 set right [expr {max($right, $x)}]
 set mirror_parts [spread $mirror_row]
 set x [mos_row $mirror_parts $gap $row_y(4) 3 4 1 [list GA [expr {[lsearch $mirror_parts MP7] / 2}]]]
@@ -568,6 +610,8 @@ foreach ch {0 1 2 3 4 5} {
 }
 
 # Nets on more than one track, or leaving the cell, get a metal3 trunk.
+lassign $emitter_nets q1_net q2_net
+set row0_nets [list $q1_net $q2_net $cap_top]
 set groups {}
 foreach p $pins {
     lassign $p net x y direction ch
@@ -576,11 +620,11 @@ foreach p $pins {
 }
 set trunk_nets {}
 dict for {net list} $groups {
-    if {[llength [lsort -unique $list]] > 1 || $net in $ports || $net in {A E2 X}} {
+    if {[llength [lsort -unique $list]] > 1 || $net in $ports || $net in $row0_nets} {
         lappend trunk_nets $net
     }
 }
-foreach net [concat $ports {A E2 X}] {
+foreach net [concat $ports $row0_nets] {
     if {$net ni $trunk_nets} {lappend trunk_nets $net}
 }
 set trunk_nets [lsort $trunk_nets]
@@ -618,26 +662,28 @@ dict for {key xs} $span {
 
 # pnp and MIM connections
 lassign [emitter 5 1] ex ey
-rect metal2 [expr {$ex - 100}] [expr {$ey - 100}] $trunk_x(E2) [expr {$ey + 100}]
-via2 $trunk_x(E2) $ey
-lappend trunk_ys(E2) $ey
+rect metal2 [expr {$ex - 100}] [expr {$ey - 100}] $trunk_x($q2_net) [expr {$ey + 100}]
+via2 $trunk_x($q2_net) $ey
+lappend trunk_ys($q2_net) $ey
 
 set ax [expr {$array_end + [um 1.0]}]
 rect metal3 [expr {$qx + 100}] [expr {$qy - 60}] $ax [expr {$qy + 60}]
 via2 $ax $qy
-rect metal2 $ax [expr {$qy - 30}] $trunk_x(A) [expr {$qy + 30}]
-via2 $trunk_x(A) $qy
-lappend trunk_ys(A) $qy
+rect metal2 $ax [expr {$qy - 30}] $trunk_x($q1_net) [expr {$qy + 30}]
+via2 $trunk_x($q1_net) $qy
+lappend trunk_ys($q1_net) $qy
 
 set plate [lindex [columns $cap_def mimcapcontact] 0]
 lassign $plate px py1 py2
 set px [expr {$cap_x + $px}]
 set riser_y [expr {$cap_y + $cy2 + [um 2.0]}]
 rect metal4 [expr {$px - 100}] [expr {$cap_y + $py2 - 200}] [expr {$px + 100}] [expr {$riser_y + 100}]
-rect metal4 [expr {$px - 100}] [expr {$riser_y - 100}] $trunk_x(X) [expr {$riser_y + 100}]
-via3 $trunk_x(X) $riser_y
-lappend trunk_ys(X) $riser_y
+rect metal4 [expr {$px - 100}] [expr {$riser_y - 100}] $trunk_x($cap_top) [expr {$riser_y + 100}]
+via3 $trunk_x($cap_top) $riser_y
+lappend trunk_ys($cap_top) $riser_y
 
+# The bottom plate goes straight down to the VSS rail.
+if {$cap_bottom ne "VSS"} {error "$cap_name: bottom plate must be on VSS"}
 set tab_x [expr {$cap_x + ($cx1 + $cx2) / 2}]
 rect metal3 [expr {$tab_x - 200}] [expr {$rail_width / 2}] [expr {$tab_x + 200}] [expr {$cap_y + $cy1 + 100}]
 via2 $tab_x [expr {$rail_width / 2}]
