@@ -17,7 +17,7 @@ COSIM        := build/seq/sequencer_cosim.vvp
 
 all: build
 
-build: netlists cosim
+build: netlists cosim core-layout build/core/core.spice
 
 # NETLISTS
 # xschem needs its user folder even with an empty HOME, and parallel runs
@@ -45,6 +45,11 @@ CORE_LVS     := bandgap comparator divider
 core-layout: build/layout/core.mag
 
 $(CORE_LEAVES): build/layout/%.mag: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(dir $@)
+	$(MAGIC) $< </dev/null
+	@test -s $@
+
+build/layout/bandgap.mag: layout/bandgap.tcl
 	@mkdir -p $(dir $@)
 	$(MAGIC) $< </dev/null
 	@test -s $@
@@ -129,8 +134,12 @@ crossings: build
 check:
 	python3 -m pytest -q tests
 
+# Both configurations run whole, and either failing fails the target.
 signoff: build
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run signoff/core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 test: check signoff
 
@@ -145,7 +154,3 @@ plots: build
 	python3 doc/plot_waves.py reg tt_27C
 	python3 doc/plot_waves.py wake tt_27C
 
-# BANDGAP LAYOUT
-build/layout/bandgap.mag: layout/bandgap.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
-	@test -s $@

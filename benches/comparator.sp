@@ -1,4 +1,6 @@
 comparator testbench: offset, ramp delay, supply current, power-down and no-bias states
+* The comparator is part of the drawn core, so its own schematic is simulated here.
+.include build/xschem/comparator.spice
 
 * SUPPLIES
 VDD vdd 0 {vdd}

@@ -1,4 +1,6 @@
 divider testbench: trips, hysteresis, supply current and power-down
+* The divider is part of the drawn core, so its own schematic is simulated here.
+.include build/xschem/divider.spice
 
 .param vtrip=1.236
 
