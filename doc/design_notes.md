@@ -51,3 +51,11 @@ RTL simulation and the gates differ in one case that the host must avoid anyway.
 - `.meas ... at=` another measure's name fails in ngspice; `find ... when` is used instead.
 - `{vdd}` is substituted only outside `.control`, and not inside a quoted `param=` expression, where the bare name works.
 - The first cut of each schematic was placed by a short script; the schematics are edited as the sources from now on.
+
+## Core layout
+
+- The reference draws 24 dummy pnps and dummy resistor segments that its schematic leaves out, and Netgen did not match until devices with every terminal on one net were dropped on both sides (`layout/lvs_setup.tcl`). The signoff match drops shorted dummies itself.
+- Magic names an extracted poly resistor by its width variant (`res_high_po_1p41`) and xschem by its W, so `make lvs` rewrites the extracted name before the match.
+- The three layout scripts write the same generated device cells into `build/layout`, so the layout must be built without `make -j`.
+- A device that abuts fingers of one mirror unit extracts as one wide device, which the kit bins differently from the 2/2 unit. Every unit of MP5, MP7, MP8 and MP9 is a separate device cell, and the extracted netlist shows 22 devices of W = 2.
+
