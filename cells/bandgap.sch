@@ -59,15 +59,15 @@ C {lab_pin.sym} 880 130 0 0 {name=l22 sig_type=std_logic lab=B}
 C {lab_pin.sym} 880 190 0 0 {name=l23 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 860 160 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {AMPLIFIER} 0 340 0 0 0.5 0.5 {}
-T {MP1 and MP2 run in weak inversion (W/L 100, 1296 um2 each) for an offset sigma near 0.6 mV.
+T {MP1 and MP2 run in weak inversion (W/L 200, 2592 um2 each) for an offset sigma near 0.43 mV.
 R3 and R4 degenerate the load to under a third of the pair's gm. R6 is twice R3, so MN6 can never pull G
 harder than the load can sink the tail current it sets; with equal resistors a high-current state latches.
 CC sets the dominant pole at X. RLOOP is the estimated wire where benches/refloop.py breaks the loop.
 The gates behind RLOOP are wired without a label so that the LVS netlist shorts RLOOP.} 0 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 590 0 0 {name=MP1
-W=360
+W=720
 L=3.6
-nf=12
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -77,15 +77,16 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-T {360/3.6 in 12 fingers, W/L 100 in weak inversion, 1296 um2 for 0.6 mV offset sigma} 40 635 0 0 0.15 0.15 {}
+T {720/3.6 in 24 fingers (was 360/3.6), W/L 200 in weak inversion, 2592 um2.
+The pair is most of the offset (0.47 of 0.57 mV before), so its area was doubled} 40 635 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 620 0 1 {name=l25 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 590 0 0 {name=l26 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 560 0 1 {name=l27 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 590 0 1 {name=l28 sig_type=std_logic lab=TAIL}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 590 0 0 {name=MP2
-W=360
+W=720
 L=3.6
-nf=12
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
