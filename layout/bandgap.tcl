@@ -2,8 +2,8 @@
 # Sizes in um. A MOS row is: name type w l nf parts drain gate source.
 # w is per finger and parts is the number of separate instances in parallel.
 set mos_table {
-    MP1  pfet 30   3.6 6 2 D1   A    TAIL
-    MP2  pfet 30   3.6 6 2 X    B    TAIL
+    MP1  pfet 60   3.6 6 2 D1   A    TAIL
+    MP2  pfet 60   3.6 6 2 X    B    TAIL
     MN3  nfet 10   10  1 1 D1   D1   S3
     MN4  nfet 10   10  1 1 X    D1   S4
     MN6  nfet 2    2   1 1 GA   X    S6
