@@ -8,6 +8,7 @@ set r2_units  16
 set r3_unit   res_high_po_0p35
 set r3_l      427.6
 set r3_units  20
+set r3_bars   5                    ;# series bars drawn for each R3 unit
 set mp        {pfet_g5v0d10v5 25 0.5 1}   ;# type W L nf
 
 lay::reset
@@ -27,7 +28,8 @@ for {set k 0} {$k < $total} {incr k} {
 set pattern [concat D $pattern D]
 
 set array [lay::device $unit l $unit_l nx [llength $pattern] viagb 100]
-set r3_cell [lay::device $r3_unit l $r3_l nx $r3_units]
+set r3_count [expr {$r3_units * $r3_bars}]
+set r3_cell [lay::device $r3_unit l [format %.3f [expr {$r3_l / $r3_bars}]] nx $r3_count viagb 100]
 
 lay::begin divider
 
@@ -71,24 +73,26 @@ lay::grow RA [expr {$x1 - 1.0}] $y1 $x2 $y2
 lay::mos MP [lindex $mp 0] [lindex $mp 1] [lindex $mp 2] [lindex $mp 3] main TOP PDH VDD VDD
 
 # R3
-# Turned to lie along x with both free ends on the left. Neighbouring units
-# are joined end to end on metal1.
-lay::item R3 $r3_cell r3 270
-lassign [lay::contact_rows $r3_cell] lowers uppers
-for {set k 0} {$k < $r3_units - 1} {incr k} {
+# Every unit is drawn as a few shorter bars in series, and the bars run as
+# one serpentine. Both free ends are on top, TAP on the left and CMP on the
+# right, so that the two drops stay far apart.
+lay::item R3 $r3_cell r3
+lassign [lay::contact_rows $r3_cell] ring lowers uppers
+for {set k 0} {$k < $r3_count - 1} {incr k} {
     set ends [expr {$k % 2 ? $uppers : $lowers}]
     lassign [lindex $ends $k] ax1 ay1 ax2 ay2
     lassign [lindex $ends [expr {$k + 1}]] bx1 by1 bx2 by2
     lay::extra R3 metal1 [expr {$ax1 - 0.03}] [expr {$ay1 - 0.03}] [expr {$bx2 + 0.03}] [expr {$ay2 + 0.03}]
 }
-# TAP is taken at the outer end of its pad and CMP at the inner end, so
-# that their drops do not meet.
-lassign [lindex $uppers 0] x1 y1 x2 y2
-lassign [lay::center [lindex $uppers 0]] x
-lay::pin R3 TAP lo $x [expr {$y2 - 0.3}]
-lassign [lindex $uppers end] x1 y1 x2 y2
-lassign [lay::center [lindex $uppers end]] x
-lay::pin R3 CMP lo $x [expr {$y1 + 0.3}]
+lassign [lay::center [lindex $uppers 0]] x y
+lay::pin R3 TAP hi $x $y
+lassign [lay::center [lindex $uppers end]] x y
+lay::pin R3 CMP hi $x $y
+lassign [lay::bounds $ring] x1 y1 x2 y2
+set yc [expr {($y1 + $y2) / 2.0}]
+lay::extra R3 metal1 [expr {$x1 - 1.0}] [expr {$yc - 0.115}] [expr {$x1 + 0.1}] [expr {$yc + 0.115}]
+lay::pin R3 VSS lo [expr {$x1 - 0.75}] $yc
+lay::grow R3 [expr {$x1 - 1.0}] $y1 $x2 $y2
 
 lay::assemble {VDD VSS CMP PDH TAP} top
 lay::write divider
