@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # SIZES
-# name type W L nf row drain gate source body; rows are stacked bottom first.
+# name type W L nf row drain gate source body; rows are stacked in order of
+# first use, bottom first.
 # M1 and M2 are split in halves, placed M1 M2 M2 M1 about a common centre.
 set devices {
     MB   nfet 8    4   1 n  IBN  IBN  VSS  VSS
@@ -11,13 +12,13 @@ set devices {
     M2A  nfet 10   10  1 n  O1   INN  TAIL VSS
     M2B  nfet 10   10  1 n  O1   INN  TAIL VSS
     M1B  nfet 10   10  1 n  PG   INP  TAIL VSS
-    MS3  nfet 2    10  1 n  PG   IBN  VSS  VSS
-    MS4  nfet 2    10  1 n  O1   IBN  VSS  VSS
-    MK   nfet 1    0.5 1 n  VDD  PG   O1   VSS
-    MN2  nfet 3.2  4   1 n  O2   IBN  VSS  VSS
-    M8   nfet 0.42 0.5 1 n  CMP  O2   VSS  VSS
-    MD   nfet 8    4   1 n  NB   IBN  VSS  VSS
-    MI1  nfet 0.5  0.5 1 n  BOK  NB   VSS  VSS
+    MS3  nfet 2    10  1 m  PG   IBN  VSS  VSS
+    MS4  nfet 2    10  1 m  O1   IBN  VSS  VSS
+    MK   nfet 1    0.5 1 m  VDD  PG   O1   VSS
+    MN2  nfet 3.2  4   1 m  O2   IBN  VSS  VSS
+    M8   nfet 0.42 0.5 1 m  CMP  O2   VSS  VSS
+    MD   nfet 8    4   1 m  NB   IBN  VSS  VSS
+    MI1  nfet 0.5  0.5 1 m  BOK  NB   VSS  VSS
     M3   pfet 2    10  1 p  PG   PG   VDD  VDD
     M4   pfet 2    10  1 p  O1   PG   VDD  VDD
     M5   pfet 0.42 3.3 1 p  O2   O1   VDD  VDD
@@ -26,9 +27,9 @@ set devices {
     MU1  pfet 0.42 20  1 u  NU   IBN  VDD  VDD
     MU2  pfet 0.42 20  1 u  NV   IBN  NU   VDD
     MU3  pfet 0.42 20  1 u  NW   IBN  NV   VDD
-    MU4  pfet 0.42 20  1 u  NB   IBN  NW   VDD
-    MI2  pfet 0.42 20  1 u  NI   NB   VDD  VDD
-    MI3  pfet 0.42 20  1 u  BOK  NB   NI   VDD
+    MU4  pfet 0.42 20  1 v  NB   IBN  NW   VDD
+    MI2  pfet 0.42 20  1 v  NI   NB   VDD  VDD
+    MI3  pfet 0.42 20  1 v  BOK  NB   NI   VDD
 }
 # name W L row top bottom
 set capacitors {
