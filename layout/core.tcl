@@ -17,31 +17,13 @@ set lay::gap 10.0
 lay::begin core
 
 # PLACEMENT
-# The divider lies at the bottom with its ports on its top edge. The
-# reference and the comparator sit above the shared channel, the
-# comparator's ports on its bottom edge.
-foreach {name row} {divider div bandgap top comparator top} {
+# The comparator sits above the divider, and the channel between them
+# holds every core net. The comparator's ports are on its bottom edge and
+# the divider's on its top edge. The reference stands left of the trunks,
+# as tall as both.
+foreach {name row} {divider div comparator top} {
     lay::item $name $name $row
 }
-
-# The reference's ports are on its right edge. Each leaves on metal2 to
-# its own column in the gap to the comparator, the lowest port nearest.
-set labels [lsort -real -index 3 [lay::labels bandgap]]
-lassign $lay::items(bandgap,bbox) bx1 by1 bx2 by2
-set k 0
-foreach entry $labels {
-    lassign $entry port layer x1 y1 x2 y2
-    if {![dict exists [dict get $joins bandgap] $port]} continue
-    if {$layer ne "metal2"} { error "bandgap port $port is on $layer, not metal2" }
-    set net [dict get [dict get $joins bandgap] $port]
-    set y [expr {($y1 + $y2) / 2.0}]
-    set x [expr {$bx2 + 1.5 + $k * 0.9}]
-    lay::extra bandgap metal2 $x1 [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    lay::pin bandgap $net hi_div $x $y m2
-    lay::grow bandgap $bx1 $by1 [expr {$x + 0.5}] $by2
-    incr k
-}
-
 foreach name {comparator divider} {
     foreach entry [lay::labels $name] {
         lassign $entry port layer x1 y1 x2 y2
@@ -51,7 +33,40 @@ foreach name {comparator divider} {
     }
 }
 
-lassign [lay::assemble $ports bottom $probes] x1 y1 x2 y2
+# Trunks are listed nearest the channel first, and the channel stacks its
+# tracks in the reverse order, so CMP and PDH lie on top and VREF and TAP at
+# the bottom, with the supplies between them.
+set lay::trunk_order {CMP PDH VDD VSS IBN VREF TAP}
+lassign [lay::assemble $ports none $probes] x1 y1 x2 y2
+
+# REFERENCE
+# Each port of the reference goes up to metal3 just outside its right edge
+# and runs across the other trunks to its own.
+lassign [lay::bounds [lay::rects bandgap]] bx1 by1 bx2 by2
+set bandgap_right [expr {$x1 - 1.5}]
+set bandgap_x [expr {$bandgap_right - $bx2}]
+set bandgap_y [expr {-$by1}]
+getcell bandgap child 0 0 parent [lay::um $bandgap_x] [lay::um $bandgap_y]
+foreach entry [lay::labels bandgap] {
+    lassign $entry port layer lx1 ly1 lx2 ly2
+    if {![dict exists [dict get $joins bandgap] $port]} continue
+    if {$layer ne "metal2"} { error "bandgap port $port is on $layer, not metal2" }
+    set net [dict get [dict get $joins bandgap] $port]
+    set y [expr {$bandgap_y + ($ly1 + $ly2) / 2.0}]
+    set vx [expr {$bandgap_right + 0.3}]
+    set tx [dict get $lay::trunks $net]
+    lay::rect metal2 [expr {$bandgap_right - 0.5}] [expr {$y - 0.24}] [expr {$vx + 0.24}] [expr {$y + 0.24}]
+    lay::rect metal3 $vx [expr {$y - 0.15}] $tx [expr {$y + 0.15}]
+    lassign [dict get $lay::trunk_spans $net] ty1 ty2
+    if {$y > $ty2 || $y < $ty1} {
+        lay::rect metal2 [expr {$tx - 0.15}] [expr {min($y, $ty1)}] [expr {$tx + 0.15}] [expr {max($y, $ty2)}]
+    }
+    lay::via2 $vx $y
+    lay::via2 $tx $y
+}
+set x1 [expr {$bandgap_x + $bx1}]
+set y1 [expr {min($y1, $bandgap_y + $by1)}]
+set y2 [expr {max($y2, $bandgap_y + $by2)}]
 
 # GUARD RING
 # A substrate tap around the whole core, tied to VSS where the VSS trunk

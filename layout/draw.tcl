@@ -5,6 +5,7 @@ namespace eval lay {
     variable margin 1.2        ;# channel edge to row
     variable gap 2.5           ;# between devices in a row
     variable drop 0.75         ;# least distance of two metal2 drops of different nets
+    variable trunk_order {}    ;# nets whose trunks come first, nearest the rows
 }
 
 proc lay::reset {} {
@@ -249,6 +250,8 @@ proc lay::mos {name gen w l nf row d g s b} {
 # Rows stack bottom up in the order of first use, each between a lo and a hi
 # channel of metal3 tracks. A pin drops to its track on metal2. Nets that
 # reach two channels, and the ports, get a metal2 trunk left of the rows.
+# The ports' trunks run to the bottom or top edge, or with edge none stop at
+# their last track.
 proc lay::place {} {
     variable items
     variable order
@@ -303,8 +306,9 @@ proc lay::assemble {ports {edge bottom} {names {}}} {
     dict for {ch nets} $chnets {
         foreach net [lsort -unique $nets] { dict incr count $net }
     }
+    variable trunk_order
     set k 0
-    foreach net [concat $ports $names [lsort [dict keys $count]]] {
+    foreach net [concat $trunk_order $ports $names [lsort [dict keys $count]]] {
         if {[dict exists $trunk $net]} continue
         if {$net in $ports || $net in $names || [dict get $count $net] > 1} {
             dict set trunk $net [expr {$xmin - 1.5 - $k * $trunk_pitch}]
@@ -402,6 +406,7 @@ proc lay::assemble {ports {edge bottom} {names {}}} {
     }
 
     # TRUNKS AND PORTS
+    set spans [dict create]
     dict for {net x} $trunk {
         set ys {}
         dict for {key t} $track {
@@ -411,13 +416,14 @@ proc lay::assemble {ports {edge bottom} {names {}}} {
             lappend ys $ty
             lappend vias [list via2 $x $ty]
         }
-        set y1 [expr {min([tcl::mathfunc::min {*}$ys], 0.0)}]
+        set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
         set leaves [expr {$net in $ports || $net in $names}]
         if {$leaves && $edge eq "bottom"} { set y1 $ybottom }
         if {$leaves && $edge eq "top"} { set y2 [expr {$ytop + 1.0}] }
         rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
         lappend verticals [list $net $x $y1 $y2]
+        dict set spans $net [list $y1 $y2]
     }
 
     # TRACKS
@@ -454,9 +460,11 @@ proc lay::assemble {ports {edge bottom} {names {}}} {
     }
 
     # PORT LABELS ON THE TRUNK ENDS
+    # With no edge, a label sits on the lower end of its trunk.
     set yport [expr {$edge eq "top" ? $ytop + 0.7 : $ybottom}]
     foreach net [concat $ports $names] {
         set x [dict get $trunk $net]
+        if {$edge eq "none"} { set yport [lindex [dict get $spans $net] 0] }
         rect metal2 [expr {$x - 0.15}] $yport [expr {$x + 0.15}] [expr {$yport + 0.3}]
         label $net c metal2
         if {$net in $ports} { port make }
@@ -469,5 +477,7 @@ proc lay::assemble {ports {edge bottom} {names {}}} {
     }
     set xleft [expr {min($xmin, [tcl::mathfunc::min {*}[dict values $trunk]] - 0.5)}]
     variable trunks $trunk
-    return [list $xleft [expr {min($ybottom, 0.0)}] $xright [expr {$edge eq "top" ? $ytop + 1.0 : $ytop}]]
+    variable trunk_spans $spans
+    set ylow [expr {$edge eq "bottom" ? $ybottom : 0.0}]
+    return [list $xleft $ylow $xright [expr {$edge eq "top" ? $ytop + 1.0 : $ytop}]]
 }
