@@ -363,7 +363,7 @@ proc res_cell {chains} {
         }
     }
     set width [string map {. p} [format %04.2f $w]]
-    set def [generate sky130_fd_pr__res_high_po_$width [list w $w l [format %.4f $length] nx [llength $order]]]
+    set def [generate sky130_fd_pr__res_high_po_$width [list w $w l [format %.4f $length] nx [llength $order] viagl 100]]
     return [list $def $order $names]
 }
 
@@ -420,6 +420,13 @@ proc res_block {chains x y below above} {
         lassign [lindex $tops $p] hx hy1 hy2
         pin VSS $hx [expr {$hy2 - 20}] up $above
     }
+
+    # guard ring strapped to the first dummy's lower head
+    set side [lindex [columns $def metal1] 0]
+    lassign $side rx
+    lassign [lindex $bottoms 0] hx hy1 hy2
+    set ry [expr {($hy1 + $hy2) / 2}]
+    rect metal1 [expr {$ox + $rx}] [expr {$ry - 30}] $hx [expr {$ry + 30}]
     return [expr {$ox + $bx2}]
 }
 
