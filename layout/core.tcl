@@ -8,8 +8,10 @@ set joins {
 }
 set ports  {VDD VSS PDH CMP}
 set probes {VREF TAP IBN}
-set ring_gap 3.0     ;# guard ring to the nearest shape
+set ring_gap 2.0     ;# substrate ring to the nearest shape
 set ring_width 0.8
+set well_gap 0.6     ;# n-well ring to the substrate ring
+set well_width 1.2
 
 lay::reset
 addpath $lay::out
@@ -59,8 +61,12 @@ foreach entry [lay::labels bandgap] {
     lay::rect metal3 $vx [expr {$y - 0.15}] $tx [expr {$y + 0.15}]
     lassign [dict get $lay::trunk_spans $net] ty1 ty2
     if {$y > $ty2 || $y < $ty1} {
-        lay::rect metal2 [expr {$tx - 0.15}] [expr {min($y, $ty1)}] [expr {$tx + 0.15}] [expr {max($y, $ty2)}]
+        set ty1 [expr {min($y, $ty1)}]
+        set ty2 [expr {max($y, $ty2)}]
+        lay::rect metal2 [expr {$tx - 0.15}] $ty1 [expr {$tx + 0.15}] $ty2
+        dict set lay::trunk_spans $net [list $ty1 $ty2]
     }
+    if {$net eq "VDD"} { set vdd_rail_y $y }
     lay::via2 $vx $y
     lay::via2 $tx $y
 }
@@ -68,37 +74,42 @@ set x1 [expr {$bandgap_x + $bx1}]
 set y1 [expr {min($y1, $bandgap_y + $by1)}]
 set y2 [expr {max($y2, $bandgap_y + $by2)}]
 
-# GUARD RING
-# A substrate tap around the whole core, tied to VSS where the VSS trunk
-# crosses its lower side.
+# GUARD RINGS
+# A substrate tap around the whole core, and an n-well ring to VDD around
+# that. The tap is tied to VSS where the VSS trunk crosses its lower side,
+# the well to the reference's VDD rail across its upper side.
+proc ring {x1 y1 x2 y2 width layers} {
+    set half [expr {$width / 2.0}]
+    foreach {layer size} $layers {
+        set w [expr {$size / 2.0}]
+        lay::rect $layer [expr {$x1 + $half - $w}] [expr {$y1 + $half - $w}] [expr {$x2 - $half + $w}] [expr {$y1 + $half + $w}]
+        lay::rect $layer [expr {$x1 + $half - $w}] [expr {$y2 - $half - $w}] [expr {$x2 - $half + $w}] [expr {$y2 - $half + $w}]
+        lay::rect $layer [expr {$x1 + $half - $w}] [expr {$y1 + $half - $w}] [expr {$x1 + $half + $w}] [expr {$y2 - $half + $w}]
+        lay::rect $layer [expr {$x2 - $half - $w}] [expr {$y1 + $half - $w}] [expr {$x2 - $half + $w}] [expr {$y2 - $half + $w}]
+    }
+}
+
 set x1 [expr {$x1 - $ring_gap - $ring_width}]
 set y1 [expr {$y1 - $ring_gap - $ring_width}]
 set x2 [expr {$x2 + $ring_gap + $ring_width}]
 set y2 [expr {$y2 + $ring_gap + $ring_width}]
-set half [expr {$ring_width / 2.0}]
-foreach {layer width} [list psubdiff $ring_width locali 0.5 metal1 0.5 psubdiffcont 0.17 viali 0.17] {
-    set w [expr {$width / 2.0}]
-    foreach side {bottom top left right} {
-        switch $side {
-            bottom { set r [list $x1 $y1 $x2 [expr {$y1 + $ring_width}]] }
-            top    { set r [list $x1 [expr {$y2 - $ring_width}] $x2 $y2] }
-            left   { set r [list $x1 $y1 [expr {$x1 + $ring_width}] $y2] }
-            right  { set r [list [expr {$x2 - $ring_width}] $y1 $x2 $y2] }
-        }
-        lassign $r a b c d
-        if {$side in {bottom top}} {
-            set m [expr {($b + $d) / 2.0}]
-            lay::rect $layer [expr {$a + $half - $w}] [expr {$m - $w}] [expr {$c - $half + $w}] [expr {$m + $w}]
-        } else {
-            set m [expr {($a + $c) / 2.0}]
-            lay::rect $layer [expr {$m - $w}] [expr {$b + $half - $w}] [expr {$m + $w}] [expr {$d - $half + $w}]
-        }
-    }
-}
+ring $x1 $y1 $x2 $y2 $ring_width \
+    [list psubdiff $ring_width locali 0.5 metal1 0.5 psubdiffcont 0.17 viali 0.17]
 set vx [dict get $lay::trunks VSS]
-set vy [expr {$y1 + $half}]
-lay::rect metal2 [expr {$vx - 0.15}] $vy [expr {$vx + 0.15}] [expr {$y1 + $ring_gap + $ring_width}]
+set vy [expr {$y1 + $ring_width / 2.0}]
+lay::rect metal2 [expr {$vx - 0.15}] $vy [expr {$vx + 0.15}] [lindex [dict get $lay::trunk_spans VSS] 0]
 lay::via1 $vx $vy
+
+set x1 [expr {$x1 - $well_gap - $well_width}]
+set y1 [expr {$y1 - $well_gap - $well_width}]
+set x2 [expr {$x2 + $well_gap + $well_width}]
+set y2 [expr {$y2 + $well_gap + $well_width}]
+ring $x1 $y1 $x2 $y2 $well_width \
+    [list nwell $well_width nsubdiff 0.6 locali 0.5 metal1 0.5 nsubdiffcont 0.17 viali 0.17]
+set wx [expr {$bandgap_right - 3.0}]
+set wy [expr {$y2 - $well_width / 2.0}]
+lay::rect metal2 [expr {$wx - 0.15}] $vdd_rail_y [expr {$wx + 0.15}] $wy
+lay::via1 $wx $wy
 
 lay::write core
 puts "core size: [format %.1f [expr {$x2 - $x1}]] x [format %.1f [expr {$y2 - $y1}]] um"
