@@ -704,9 +704,11 @@ via2 $trunk_x(VDD) [expr {$top_y - $rail_width / 2}]
 lappend trunk_ys(VDD) [expr {$top_y - $rail_width / 2}]
 
 # port stubs at the right edge
+# They leave low in the pair row, just above the core's channel beside the
+# reference, so that VREF reaches the comparator on a short wire.
 set k 0
 foreach net {PDH VREF IBN} {
-    set y [expr {$row_y(1) + [um 10.0] + $k * [um 4.0]}]
+    set y [expr {$row_y(3) + [um 6.0] + $k * [um 4.0]}]
     via2 $trunk_x($net) $y
     rect metal2 $trunk_x($net) [expr {$y - 100}] $cell_right [expr {$y + 100}]
     lappend trunk_ys($net) $y
