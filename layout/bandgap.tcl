@@ -2,8 +2,8 @@
 # Sizes in um. A MOS row is: name type w l nf parts drain gate source.
 # w is per finger and parts is the number of separate instances in parallel.
 set mos_table {
-    MP1  pfet 30   3.6 6 2 D1   A    TAIL
-    MP2  pfet 30   3.6 6 2 X    B    TAIL
+    MP1  pfet 60   3.6 6 2 D1   A    TAIL
+    MP2  pfet 60   3.6 6 2 X    B    TAIL
     MN3  nfet 10   10  1 1 D1   D1   S3
     MN4  nfet 10   10  1 1 X    D1   S4
     MN6  nfet 2    2   1 1 GA   X    S6
@@ -363,7 +363,7 @@ proc res_cell {chains} {
         }
     }
     set width [string map {. p} [format %04.2f $w]]
-    set def [generate sky130_fd_pr__res_high_po_$width [list w $w l [format %.4f $length] nx [llength $order]]]
+    set def [generate sky130_fd_pr__res_high_po_$width [list w $w l [format %.4f $length] nx [llength $order] viagl 100]]
     return [list $def $order $names]
 }
 
@@ -420,6 +420,13 @@ proc res_block {chains x y below above} {
         lassign [lindex $tops $p] hx hy1 hy2
         pin VSS $hx [expr {$hy2 - 20}] up $above
     }
+
+    # guard ring strapped to the first dummy's lower head
+    set side [lindex [columns $def metal1] 0]
+    lassign $side rx
+    lassign [lindex $bottoms 0] hx hy1 hy2
+    set ry [expr {($hy1 + $hy2) / 2}]
+    rect metal1 [expr {$ox + $rx}] [expr {$ry - 30}] $hx [expr {$ry + 30}]
     return [expr {$ox + $bx2}]
 }
 
@@ -697,9 +704,11 @@ via2 $trunk_x(VDD) [expr {$top_y - $rail_width / 2}]
 lappend trunk_ys(VDD) [expr {$top_y - $rail_width / 2}]
 
 # port stubs at the right edge
+# They leave low in the pair row, just above the core's channel beside the
+# reference, so that VREF reaches the comparator on a short wire.
 set k 0
 foreach net {PDH VREF IBN} {
-    set y [expr {$row_y(1) + [um 10.0] + $k * [um 4.0]}]
+    set y [expr {$row_y(3) + [um 6.0] + $k * [um 4.0]}]
     via2 $trunk_x($net) $y
     rect metal2 $trunk_x($net) [expr {$y - 100}] $cell_right [expr {$y + 100}]
     lappend trunk_ys($net) $y
