@@ -186,28 +186,48 @@ C {lab_pin.sym} 2620 130 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 2580 100 0 0 {name=l82 lab=NB}
 C {lab_pin.sym} 2620 100 0 1 {name=l83 lab=VSS}
 T {MI1 0.5/0.5: inverter, rail inputs only} 2710 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 240 0 0 {name=MI2 W=0.42 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 240 0 0 {name=MI2 W=2 L=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2620 210 0 1 {name=l84 lab=VDD}
-C {lab_pin.sym} 2620 270 0 1 {name=l85 lab=NI}
-C {lab_pin.sym} 2580 240 0 0 {name=l86 lab=NB}
+C {lab_pin.sym} 2620 270 0 1 {name=l85 lab=BOK}
+C {lab_pin.sym} 2580 240 0 0 {name=l86 lab=NR}
 C {lab_pin.sym} 2620 240 0 1 {name=l87 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 520 0 0 {name=MI3 W=0.42 L=20 nf=1 mult=1
+T {MI2, MI3 2/10 in parallel (were 0.42/20 in series, gated by NB): charge CB with twice the MR1 current,
+about 0.2 uA from IBN, so the clamp lets go a set time after bias arrives, 3 to 4 us at any rail. With CC of
+the reference at 24x24 um VREF settles from above, so the comparator may wake before VREF has settled and
+is ready within the 8-cycle hold after PD} 2710 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 800 0 0 {name=MI3 W=2 L=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2620 490 0 1 {name=l202 lab=NI}
-C {lab_pin.sym} 2620 550 0 1 {name=l203 lab=BOK}
-C {lab_pin.sym} 2580 520 0 0 {name=l204 lab=NB}
-C {lab_pin.sym} 2620 520 0 1 {name=l205 lab=VDD}
-T {MI2, MI3 0.42/20 in series: slow pull-up, so CB holds the clamp about 3 us after bias arrives} 2710 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 380 0 0 {name=CB model=cap_mim_m3_1 W=12 L=13 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2620 770 0 1 {name=l260 lab=VDD}
+C {lab_pin.sym} 2620 830 0 1 {name=l261 lab=BOK}
+C {lab_pin.sym} 2580 800 0 0 {name=l262 lab=NR}
+C {lab_pin.sym} 2620 800 0 1 {name=l263 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 520 0 0 {name=MR1 W=2 L=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 490 0 1 {name=l240 lab=NR}
+C {lab_pin.sym} 2620 550 0 1 {name=l241 lab=VSS}
+C {lab_pin.sym} 2580 520 0 0 {name=l242 lab=IBN}
+C {lab_pin.sym} 2620 520 0 1 {name=l243 lab=VSS}
+T {MR1 2/10: 0.1 uA copy of IBN for the clamp timer, off without bias} 2710 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 660 0 0 {name=MR2 W=2 L=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 630 0 1 {name=l250 lab=VDD}
+C {lab_pin.sym} 2620 690 0 1 {name=l251 lab=NR}
+C {lab_pin.sym} 2580 660 0 0 {name=l252 lab=NR}
+C {lab_pin.sym} 2620 660 0 1 {name=l253 lab=VDD}
+T {MR2 2/10: diode of the timer mirror, one unit of MI2 and MI3} 2710 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 380 0 0 {name=CB model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 350 0 1 {name=l200 lab=BOK}
 C {lab_pin.sym} 2600 410 0 1 {name=l201 lab=VSS}
-T {CB 12x13 um, 0.33 pF (was 22x23): MS3 and MS4 settle stage 1 within 0.5 us of bias, and the clamp must let go
-within the 8-cycle hold after PD, as the reference needs up to 2 us to restart first} 2710 370 0 0 0.2 0.2 {}
+T {CB 8x8 um, about 0.15 pF (was 22x23): MS3 and MS4 settle stage 1 within 0.5 us of bias} 2710 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 100 0 0 {name=MS3 W=2 L=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
