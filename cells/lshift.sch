@@ -86,19 +86,20 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 90 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 180 120 0 0 {name=l34 lab=N1}
-C {lab_pin.sym} 220 150 0 0 {name=l35 lab=Y}
+C {lab_pin.sym} 180 120 0 0 {name=l34 lab=N2}
+C {lab_pin.sym} 220 150 0 0 {name=l35 lab=YB}
 C {lab_pin.sym} 220 120 0 0 {name=l36 lab=VDD}
-T {output, 100 fF of power-down gates in a few ns} 260 150 0 0 0.2 0.2 {}
+T {inverter of N2 (Y was the inverter of N1). Below the thresholds the latch can leave N1 and N2
+both low, and an output taken from N1 alone then followed the rail} 260 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 120 0 0 {name=M10 W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 640 90 0 0 {name=l37 lab=Y}
-C {lab_pin.sym} 600 120 0 0 {name=l38 lab=N1}
+C {lab_pin.sym} 640 90 0 0 {name=l37 lab=YB}
+C {lab_pin.sym} 600 120 0 0 {name=l38 lab=N2}
 C {lab_pin.sym} 640 150 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 640 120 0 0 {name=l40 lab=VSS}
-T {output pull-down, 100 fF in a few ns} 680 150 0 0 0.2 0.2 {}
+T {inverter of N2, drives M23 and M24 (was the output pull-down)} 680 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 120 0 0 {name=M11 W=0.42 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -211,3 +212,40 @@ C {capa.sym} 1040 1200 0 0 {name=C1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1040 1170 0 0 {name=l89 lab=Y}
 C {lab_pin.sym} 1040 1230 0 0 {name=l90 lab=VSS}
 T {Y route, about 100 um of met1} 1070 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 1200 0 0 {name=M23 W=2 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1480 1170 0 0 {name=l100 lab=VDD}
+C {lab_pin.sym} 1440 1200 0 0 {name=l101 lab=YB}
+C {lab_pin.sym} 1480 1230 0 0 {name=l102 lab=YP}
+C {lab_pin.sym} 1480 1200 0 0 {name=l103 lab=VDD}
+T {output NOR of N1 and YB, so Y is high only with N1 low and N2 high. With both latch nodes
+low (ff, low rail) or both high (ss, low rail) Y stays at VSS. 2/0.5 in series for 100 fF in a few ns} 1520 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1560 0 0 {name=M25 W=2 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1530 0 0 {name=l110 lab=YP}
+C {lab_pin.sym} 180 1560 0 0 {name=l111 lab=N1}
+C {lab_pin.sym} 220 1590 0 0 {name=l112 lab=Y}
+C {lab_pin.sym} 220 1560 0 0 {name=l113 lab=VDD}
+T {series pull-up, matches M23} 260 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1560 0 0 {name=M24 W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 640 1530 0 0 {name=l120 lab=Y}
+C {lab_pin.sym} 600 1560 0 0 {name=l121 lab=YB}
+C {lab_pin.sym} 640 1590 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 640 1560 0 0 {name=l123 lab=VSS}
+T {output pull-down from YB} 680 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1560 0 0 {name=M26 W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1060 1530 0 0 {name=l130 lab=Y}
+C {lab_pin.sym} 1020 1560 0 0 {name=l131 lab=N1}
+C {lab_pin.sym} 1060 1590 0 0 {name=l132 lab=VSS}
+C {lab_pin.sym} 1060 1560 0 0 {name=l133 lab=VSS}
+T {output pull-down from N1} 1100 1590 0 0 0.2 0.2 {}
