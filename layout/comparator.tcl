@@ -19,6 +19,7 @@ set devices {
     M8   nfet 0.42 0.5 1 m  CMP  O2   VSS  VSS
     MD   nfet 8    4   1 m  NB   IBN  VSS  VSS
     MI1  nfet 0.5  0.5 1 m  BOK  NB   VSS  VSS
+    MR1  nfet 2    10  1 m  NR   IBN  VSS  VSS
     M3   pfet 2    10  1 p  PG   PG   VDD  VDD
     M4   pfet 2    10  1 p  O1   PG   VDD  VDD
     M5   pfet 0.42 3.3 1 p  O2   O1   VDD  VDD
@@ -28,12 +29,13 @@ set devices {
     MU2  pfet 0.42 20  1 u  NV   IBN  NU   VDD
     MU3  pfet 0.42 20  1 u  NW   IBN  NV   VDD
     MU4  pfet 0.42 20  1 v  NB   IBN  NW   VDD
-    MI2  pfet 0.42 20  1 v  NI   NB   VDD  VDD
-    MI3  pfet 0.42 20  1 v  BOK  NB   NI   VDD
+    MI2  pfet 2    10  1 v  BOK  NR   VDD  VDD
+    MR2  pfet 2    10  1 v  NR   NR   VDD  VDD
+    MI3  pfet 2    10  1 v  BOK  NR   VDD  VDD
 }
 # name W L row top bottom
 set capacitors {
-    XCB  12 13 p  BOK VSS
+    XCB  8  8  p  BOK VSS
 }
 
 lay::reset
