@@ -4,9 +4,10 @@ source [file join [file dirname [info script]] draw.tcl]
 # name type W L nf row drain gate source body; rows are stacked in order of
 # first use, bottom first.
 # M1 and M2 are split in halves, placed M1 M2 M2 M1 about a common centre.
+# MR2 is placed between MI2 and MI3.
+# MBP stands in the PMOS row, which has room, so the NMOS rows set no width.
 set devices {
     MB   nfet 8    4   1 n  IBN  IBN  VSS  VSS
-    MBP  nfet 1    0.5 1 n  IBN  PDH  VSS  VSS
     MT   nfet 10   4   1 n  TAIL IBN  VSS  VSS
     M1A  nfet 10   10  1 n  PG   INP  TAIL VSS
     M2A  nfet 10   10  1 n  O1   INN  TAIL VSS
@@ -25,6 +26,7 @@ set devices {
     M5   pfet 0.42 3.3 1 p  O2   O1   VDD  VDD
     M7   pfet 1    0.5 1 p  CMP  O2   VDD  VDD
     MC   pfet 0.42 0.5 1 p  O2   BOK  VDD  VDD
+    MBP  nfet 1    0.5 1 p  IBN  PDH  VSS  VSS
     MU1  pfet 0.42 20  1 u  NU   IBN  VDD  VDD
     MU2  pfet 0.42 20  1 u  NV   IBN  NU   VDD
     MU3  pfet 0.42 20  1 u  NW   IBN  NV   VDD
