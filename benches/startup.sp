@@ -3,10 +3,14 @@ startup: rail ramp from zero with the logic supply absent
 .include spice/anilimit.spice
 
 * RAIL
-* 0 -> 2.6 V in 100 us through 1 ohm, then held for 100 us.
-vrail rail_source 0 pwl(0 0 100u 2.6)
+* 0 -> 2.6 V in {ramp} through 1 ohm, then held for 100 us.
+.param ramp = 100u
+vrail rail_source 0 pwl(0 0 {ramp} 2.6)
 rrail rail_source vdd 1
 crail vdd 0 1u
+
+* Carries the end of the run into the measures, where parameters are not substituted.
+vend end_time 0 {ramp + 100u}
 
 * LOGIC INPUTS
 * VCCD, PD, CLK and RST_N all stay at 0.
@@ -20,20 +24,24 @@ xdut vdd 0 la lb vccd pd clk rst_n anilimit
 rla la vdd 1k
 rlb lb vdd 1k
 
+.tran 0.1u {ramp + 100u} 0 0.5u
+
 .control
-save v(vdd) v(xdut.gate) v(xdut.xcore.vref)
-tran 0.1u 200u 0 0.5u
+save v(vdd) v(xdut.gate) v(xdut.xcore.vref) v(end_time)
+run
+write startup.raw
+let end = v(end_time)[0] - 10e-9
 
 * FALSE SHUNT
 meas tran gate_max_v max v(xdut.gate)
 
 * REFERENCE FROM THE 2.4 V CROSSING ON
 * The error is 100 when the final value shows a reference that never started.
-let t_valid = 200e-6
+let t_valid = end
 meas tran t_valid when v(vdd)=2.4 rise=1
-meas tran vref_end find v(xdut.xcore.vref) at=200u
-meas tran vref_max max v(xdut.xcore.vref) from=$&t_valid to=200u
-meas tran vref_min min v(xdut.xcore.vref) from=$&t_valid to=200u
+meas tran vref_end find v(xdut.xcore.vref) at=$&end
+meas tran vref_max max v(xdut.xcore.vref) from=$&t_valid to=$&end
+meas tran vref_min min v(xdut.xcore.vref) from=$&t_valid to=$&end
 let vref_err_pct = 100
 if vref_end > 1.12
   if vref_end < 1.31
