@@ -9,10 +9,16 @@ vpd pdsrc 0 pwl(0 0 140u 0 140.005u {vdd} 180u {vdd} 181u 2.35 190u 2.35 190.005
 rpd pdsrc pdh 1k
 
 * DEVICE UNDER TEST AND ITS LOADS
+* The comparator loads VREF with its input device and IBN with its bias diode, on a supply of its
+* own so that idd_ua stays the reference's. VREF also carries about 100 fF of core wiring, and the
+* comparator's INP sits on a divider copy with CMP low.
 xdut vdd 0 pdh vref ibn bandgap
-cvref vref 0 50f
+cvref vref 0 100f
 vibn ibn ibn_load 0
-xload ibn_load ibn_load 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+vrailc railc 0 pwl(0 0 100u {vdd} 180u {vdd} 181u 2.35 230u 2.35 231u 2.3)
+rrailc railc vddc 10
+xload vddc 0 tap vref ibn_load pdh cmp comparator
+xtap vddc 0 0 pdh tap divider
 
 .control
 save v(vref) v(vdd) i(vrail) i(vibn) v(xdut.a) v(xdut.b)

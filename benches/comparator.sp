@@ -1,31 +1,45 @@
 comparator testbench: offset, ramp delay, supply current, power-down and no-bias states
 
 * SUPPLIES
+* The reference, the divider copies and the buffer have their own supplies, so idd_ua stays the
+* comparator's. The reference starts on a 20 us ramp, and the stimulus begins at 62 us.
 VDD vdd 0 {vdd}
 VDDP vddp 0 {vdd}
 VDDN vddn 0 {vdd}
+VDDR vddr 0 pwl(0 0 20u {vdd})
+VDDL vddl 0 {vdd}
 VSS vss 0 0
-VTAP tap 0 1.24
-VREF ref 0 1.236
-RINN ref inn 10k
+VPD pdh 0 0
 
-* INPUT RAMP
-* 65 mV/us through INN in both directions for the delays, then 0.5 mV/us both ways for the offset
-VINP inp 0 pwl(0 1.136 2u 1.136 5.077u 1.336 8u 1.336 11.077u 1.136 14u 1.136 15u 1.226
-+ 55u 1.246 56u 1.246 96u 1.226)
+* REFERENCE
+* IBN and INN come from the reference itself; VREF carries about 100 fF of core wiring.
+XREF vddr vss pdh inn ibn_ref bandgap
+VIBN ibn_ref ibn 0
+CINN inn 0 100f
+
+* INPUT RAMP THROUGH THE DIVIDER
+* A copy of the divider with CMP low sets the source impedance and capacitance at INP. Its top is
+* driven so that INP ramps at 65 mV/us in both directions for the delays, then at 0.5 mV/us both
+* ways for the offset.
+.param tap_ratio = 0.4046
+VSRC src 0 pwl(0 {1.136 / tap_ratio} 62u {1.136 / tap_ratio} 65.077u {1.336 / tap_ratio}
++ 68u {1.336 / tap_ratio} 71.077u {1.136 / tap_ratio} 74u {1.136 / tap_ratio} 75u {1.226 / tap_ratio}
++ 115u {1.246 / tap_ratio} 116u {1.246 / tap_ratio} 156u {1.226 / tap_ratio})
+XSRC src vss vss pdh inp divider
 
 * NORMAL OPERATION
-IBN vdd ibn 1u
-VPD pdh 0 0
+* CMP drives the buffer, whose GATE sits on the real switches, and R3 of a divider copy.
 XDUT vdd vss inp inn ibn pdh cmp comparator
-CL cmp 0 20f
-RL cmp tap 8.4meg
+XR3 vddl vss cmp pdh tapl divider
+XBUF vddl vss cmp vss gate buffer
+XSW vss vss gate vss switch
 
 * POWER-DOWN
-* The reference is off in power-down, so the IBN source is left out here. INP is held above INN
-* in this and the no-bias copy, so a live comparator would drive CMP high.
+* The reference is off in power-down, so IBN is left open here. INP is held above INN in this and
+* the no-bias copy, so a live comparator would drive CMP high.
 VPDP pdhp 0 {vdd}
 VINPH inph 0 1.336
+VTAP tap 0 1.24
 XPD vddp vss inph inn ibnp pdhp cmpp comparator
 CLP cmpp 0 20f
 RLP cmpp tap 8.4meg
@@ -35,29 +49,34 @@ XNB vddn vss inph inn ibnn pdh cmpn comparator
 CLN cmpn 0 20f
 RLN cmpn tap 8.4meg
 
-.tran 10n 96u
+.tran 10n 156u
 
-.meas tran t_in_rise when v(inp)=v(inn) rise=1
-.meas tran t_out_rise when v(cmp)='vdd/2' rise=1
+.meas tran vref_v find v(inn) at=61u
+
+.meas tran t_in_rise when v(inp)=v(inn) rise=1 from=62u
+.meas tran t_out_rise when v(cmp)='vdd/2' rise=1 from=62u
 .meas tran delay_rise_us param='(t_out_rise-t_in_rise)*1e6'
-.meas tran t_in_fall when v(inp)=v(inn) fall=1
-.meas tran t_out_fall when v(cmp)='vdd/2' fall=1
+.meas tran t_in_fall when v(inp)=v(inn) fall=1 from=62u
+.meas tran t_out_fall when v(cmp)='vdd/2' fall=1 from=62u
 .meas tran delay_fall_us param='(t_out_fall-t_in_fall)*1e6'
 
-.meas tran vinp_rise find v(inp) when v(cmp)='vdd/2' rise=2
-.meas tran vinp_fall find v(inp) when v(cmp)='vdd/2' fall=2
-.meas tran offset_mv param='((vinp_rise+vinp_fall)/2-1.236)*1e3'
+.meas tran vinp_rise find v(inp) when v(cmp)='vdd/2' rise=2 from=62u
+.meas tran vinp_fall find v(inp) when v(cmp)='vdd/2' fall=2 from=62u
+.meas tran vinn_trip find v(inn) at=115u
+.meas tran offset_mv param='((vinp_rise+vinp_fall)/2-vinn_trip)*1e3'
 
-.meas tran idd_low avg i(VDD) from=1u to=2u
-.meas tran idd_high avg i(VDD) from=7u to=8u
+.meas tran idd_low avg i(VDD) from=61u to=62u
+.meas tran idd_high avg i(VDD) from=67u to=68u
 .meas tran idd_ua param='-idd_low*1e6'
 .meas tran idd_high_ua param='-idd_high*1e6'
-.meas tran cmp_high_v avg v(cmp) from=7u to=8u
-.meas tran cmp_pd_v max v(cmpp) from=1u to=96u
-.meas tran pd_idd avg i(VDDP) from=10u to=96u
+.meas tran ibn_avg avg i(VIBN) from=61u to=62u
+.meas tran ibn_ua param='ibn_avg*1e6'
+.meas tran cmp_high_v avg v(cmp) from=67u to=68u
+.meas tran cmp_pd_v max v(cmpp) from=1u to=156u
+.meas tran pd_idd avg i(VDDP) from=10u to=156u
 .meas tran pd_idd_na param='-pd_idd*1e9'
-.meas tran cmp_nobias_v max v(cmpn) from=1u to=96u
-.meas tran nobias_idd avg i(VDDN) from=10u to=96u
+.meas tran cmp_nobias_v max v(cmpn) from=1u to=156u
+.meas tran nobias_idd avg i(VDDN) from=10u to=156u
 .meas tran nobias_idd_na param='-nobias_idd*1e9'
 
 .end

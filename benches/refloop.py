@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 
 CELL = "bandgap"
+LOAD = "comparator"  # next stage on VREF and IBN, with about 100 fF of core wiring on VREF
+DIVIDER = "divider"  # sets the comparator's INP with CMP low
 WIRE = "rloop"
 FREQUENCIES = "dec 50 0.1 1e9"
 MIN_LOW_GAIN = 10.0
@@ -56,8 +58,9 @@ rrail rail vdd 10
 vpd pdsrc 0 dc 0
 rpd pdsrc pdh 1k
 xdut vdd 0 pdh vref ibn ga_loop g_loop {CELL}
-cvref vref 0 50f
-xload ibn ibn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+cvref vref 0 100f
+xload vdd 0 tap vref ibn pdh cmp {LOAD}
+xtap vdd 0 0 pdh tap {DIVIDER}
 vinj g_loop ga_loop dc 0 ac 1
 iinj 0 g_loop dc 0 ac 0
 .control

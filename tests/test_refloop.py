@@ -100,6 +100,7 @@ def test_unreadable_table_fails(tmp_path):
 
 # THE WHOLE SCRIPT ON A SMALL CIRCUIT
 # Two transconductors, the second loaded by R2 || C2 at the amplifier output GA, and a gate load CG at G.
+# The comparator and divider stand in for the loads on VREF and IBN and stay out of the loop.
 # The true loop gain is gm1 Z1 gm2 (Z2 || ZG), so voltage injection alone would read another margin.
 GM1, R1, C1, GM2, R2, C2, CG = 1e-4, 1e6, 1.59e-9, 1e-4, 1e5, 7.96e-12, 7.96e-12
 
@@ -127,6 +128,15 @@ r2 GA VSS {R2}
 c2 GA VSS {C2}
 {wire}
 cg G VSS {CG}
+.ends
+.subckt comparator VDD VSS INP INN IBN PDH CMP
+rinn INN VSS 1g
+rinp INP VSS 1g
+rcmp CMP VSS 1meg
+.ends
+.subckt divider VDD VSS CMP PDH TAP
+rtop VDD TAP 1meg
+rbottom TAP VSS 1meg
 .ends
 """
 
