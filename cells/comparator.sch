@@ -195,7 +195,7 @@ C {lab_pin.sym} 2620 270 0 1 {name=l85 lab=BOK}
 C {lab_pin.sym} 2580 240 0 0 {name=l86 lab=NR}
 C {lab_pin.sym} 2620 240 0 1 {name=l87 lab=VDD}
 T {MI2, MI3 2/10 in parallel (were 0.42/20 in series, gated by NB): charge CB with twice the MR1 current,
-about 0.2 uA from IBN, so the clamp lets go a set time after bias arrives, 3 to 4 us at any rail. With CC of
+about 0.2 uA from IBN, so the clamp lets go a set time after bias arrives, 2 to 4 us at any rail. With CC of
 the reference at 24x24 um VREF settles from above, so the comparator may wake before VREF has settled and
 is ready within the 8-cycle hold after PD} 2710 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 800 0 0 {name=MI3 W=2 L=10 nf=1 mult=1
