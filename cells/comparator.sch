@@ -246,4 +246,4 @@ C {lab_pin.sym} 1020 210 0 1 {name=l220 lab=O1}
 C {lab_pin.sym} 1020 270 0 1 {name=l221 lab=VSS}
 C {lab_pin.sym} 980 240 0 0 {name=l222 lab=IBN}
 C {lab_pin.sym} 1020 240 0 1 {name=l223 lab=VSS}
-T {MS4 2/10: matches MS3 on O1, so the two sinks add no offset} 1110 230 0 0 0.2 0.2 {}
+T {MS4 2/10: matches MS3 on O1, so the two sinks add no systematic offset} 1110 230 0 0 0.2 0.2 {}
