@@ -1,6 +1,8 @@
 * bandgap reference alone: start-up ramp, operating point, power-down, wake-up and low rail
-* The bandgap is part of the drawn core, so its own schematic is simulated here.
+* The bandgap and its neighbours are parts of the drawn core, so their schematics are simulated here.
 .include build/xschem/bandgap.spice
+.include build/xschem/comparator.spice
+.include build/xschem/divider.spice
 
 * SUPPLIES
 * Ramp to the corner's rail by 100 us, power-down from 140 us, rail down to 2.35 V at 180 us,

@@ -1,6 +1,8 @@
 comparator testbench: offset, ramp delay, supply current, power-down and no-bias states
-* The comparator is part of the drawn core, so its own schematic is simulated here.
+* The comparator and its neighbours are parts of the drawn core, so their schematics are simulated here.
 .include build/xschem/comparator.spice
+.include build/xschem/bandgap.spice
+.include build/xschem/divider.spice
 
 * SUPPLIES
 * The reference, the divider copies and the buffer have their own supplies, so idd_ua stays the

@@ -1,5 +1,5 @@
 divider testbench: trips, hysteresis, supply current and power-down
-* The divider is part of the drawn core, so its own schematic is simulated here.
+* The divider is part of the drawn core, so its schematic is simulated here.
 .include build/xschem/divider.spice
 
 .param vtrip=1.236

@@ -13,6 +13,8 @@ CELL = "bandgap"
 LOAD = "comparator"  # next stage on VREF and IBN, with about 100 fF of core wiring on VREF
 DIVIDER = "divider"  # sets the comparator's INP with CMP low
 WIRE = "rloop"
+DRAWN = "core"  # the drawn core, extracted, in which RLOOP is a plain wire
+DRAWN_NET = "xbandgap_ga"  # GA in the extracted core, as the schematic names it
 FREQUENCIES = "dec 50 0.1 1e9"
 MIN_LOW_GAIN = 10.0
 STARTED = (1.0, 1.45)  # VREF of an operating point in which the reference runs
@@ -26,12 +28,7 @@ class LoopError(Exception):
 def break_loop(netlist):
     """The netlist with RLOOP taken out and its nodes (amplifier output, then gates) added to the cell's ports."""
     lines = netlist.split("\n")
-    start = next((n for n, line in enumerate(lines) if re.match(rf"(?i)\s*\.subckt\s+{CELL}\s", line)), None)
-    if start is None:
-        raise LoopError(f"the netlist has no subcircuit {CELL}")
-    end = next((n for n in range(start + 1, len(lines)) if re.match(r"(?i)\s*\.ends\b", lines[n])), None)
-    if end is None:
-        raise LoopError(f"the subcircuit {CELL} has no .ends")
+    start, end = subcircuit(lines, CELL)
     wires = [n for n in range(start + 1, end) if re.match(rf"(?i){WIRE}\s", lines[n])]
     if len(wires) != 1:
         raise LoopError(f"the subcircuit {CELL} holds {len(wires)} elements named {WIRE}, not one")
@@ -46,10 +43,56 @@ def break_loop(netlist):
     return "\n".join(lines)
 
 
+def subcircuit(lines, name):
+    """First and last line numbers of a subcircuit."""
+    start = next((n for n, line in enumerate(lines) if re.match(rf"(?i)\s*\.subckt\s+{name}\s", line)), None)
+    if start is None:
+        raise LoopError(f"the netlist has no subcircuit {name}")
+    end = next((n for n in range(start + 1, len(lines)) if re.match(r"(?i)\s*\.ends\b", lines[n])), None)
+    if end is None:
+        raise LoopError(f"the subcircuit {name} has no .ends")
+    return start, end
+
+
+def break_at_gates(netlist):
+    """The extracted core with the gates of the PMOS that GA drives (the mirror outputs, not its diode)
+    moved to their own node, and both nodes added to the core's ports. This is where RLOOP sits in the
+    schematic."""
+    lines = netlist.split("\n")
+    start, end = subcircuit(lines, DRAWN)
+    gates = f"{DRAWN_NET}_gates"
+    moved = 0
+    for n in range(start + 1, end):
+        fields = lines[n].split()
+        if len(fields) < 6 or fields[0][0] not in "xX" or "pfet" not in fields[5].lower():
+            continue
+        drain, gate = fields[1].lower(), fields[2].lower()
+        if gate == DRAWN_NET and drain != DRAWN_NET:
+            fields[2] = gates
+            lines[n] = " ".join(fields)
+            moved += 1
+    if moved == 0:
+        raise LoopError(f"no PMOS gate of the subcircuit {DRAWN} is on {DRAWN_NET}")
+    lines[start] = f"{lines[start]} {DRAWN_NET} {gates}"
+    return "\n".join(lines)
+
+
 # Voltage injection alone is not enough here: the diode load's 1/gm at GA against the gate capacitance
 # behind RLOOP gives a false second unity crossing near 5 MHz. So the wire is replaced by a series voltage
 # and a shunt current in two AC runs of the same sample, and Middlebrook's combination gives the exact gain.
-def deck(header, netlist, vdd):
+SCHEMATIC_LOADS = f"""xdut vdd 0 pdh vref ibn ga_loop g_loop {CELL}
+cvref vref 0 100f
+xload vdd 0 tap vref ibn pdh cmp {LOAD}
+xtap vdd 0 0 pdh tap {DIVIDER}"""
+
+# The comparator and the divider are inside the drawn core, with its wiring. CMP carries the
+# buffer's input gates.
+DRAWN_LOADS = f"""xdut vdd 0 pdh cmp ga_loop g_loop {DRAWN}
+xcmpp vdd cmp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.387 nrs=0.387 sa=0 sb=0 sd=0 mult=1 m=1
+xcmpn 0 cmp 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1"""
+
+
+def deck(header, netlist, vdd, drawn=False):
     return f"""* reference loop gain
 .include "{header}"
 .include "{netlist}"
@@ -57,15 +100,12 @@ vrail rail 0 dc {vdd}
 rrail rail vdd 10
 vpd pdsrc 0 dc 0
 rpd pdsrc pdh 1k
-xdut vdd 0 pdh vref ibn ga_loop g_loop {CELL}
-cvref vref 0 100f
-xload vdd 0 tap vref ibn pdh cmp {LOAD}
-xtap vdd 0 0 pdh tap {DIVIDER}
+{DRAWN_LOADS if drawn else SCHEMATIC_LOADS}
 vinj g_loop ga_loop dc 0 ac 1
 iinj 0 g_loop dc 0 ac 0
 .control
 op
-let vref_op = v(vref)
+let vref_op = v({"xdut.vref" if drawn else "vref"})
 print vref_op
 ac {FREQUENCIES}
 let tv = -v(ga_loop) / v(g_loop)
@@ -128,9 +168,11 @@ def main():
         print(f"refloop: the environment lacks {error}", file=sys.stderr)
         return 2
     try:
-        broken = break_loop(netlist.read_text())
+        text = netlist.read_text()
+        drawn = re.search(rf"(?im)^\s*\.subckt\s+{DRAWN}\s", text) is not None
+        broken = break_at_gates(text) if drawn else break_loop(text)
         (folder / "broken.spice").write_text(broken)
-        (folder / "refloop.sp").write_text(deck(header, folder / "broken.spice", vdd))
+        (folder / "refloop.sp").write_text(deck(header, folder / "broken.spice", vdd, drawn))
         (folder / "loop.txt").unlink(missing_ok=True)
         run = subprocess.run(["ngspice", "-b", "refloop.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "refloop.log").write_text(run.stdout + run.stderr)

@@ -25,7 +25,7 @@ xdut vdd 0 la lb vccd pd clk rst_n anilimit
 .tran 10n {pd_start + pd_width + 120u} 0 20n
 
 .control
-save v(vdd) v(xdut.gate) v(xdut.xcore.vref) v(xdut.xcore.xcomparator.bok) v(start_time) v(release_time)
+save v(vdd) v(xdut.gate) v(xdut.xcore.vref) v(xdut.xcore.xcomparator_bok) v(start_time) v(release_time)
 run
 write wake.raw
 let pd_begin = v(start_time)[0]
@@ -81,7 +81,7 @@ end
 * The comparator is ready once BOK, the gate of its clamp MC, stays above 90 % of the rail, where MC
 * is off and CMP is free to rise. A short PD can leave BOK high throughout, and then it is ready from
 * the start of PD.
-let not_ready = (v(xdut.xcore.xcomparator.bok) lt 0.9 * v(vdd)) * (time gt pd_begin) * time
+let not_ready = (v(xdut.xcore.xcomparator_bok) lt 0.9 * v(vdd)) * (time gt pd_begin) * time
 let t_ready = vecmax(not_ready)
 if t_ready < pd_begin
   let t_ready = pd_begin

@@ -205,3 +205,37 @@ def test_script_fails_when_reference_is_off(tmp_path):
 def test_script_fails_without_environment(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT)], env={"PATH": os.environ["PATH"]}, capture_output=True, text=True)
     assert done.returncode != 0 and "pm_deg" not in done.stdout
+
+
+# DRAWN CORE
+EXTRACTED = """.subckt core VDD VSS PDH CMP
+X1 vref xbandgap_ga VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+X2 xbandgap_tail xbandgap_ga VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+X3 xbandgap_ga xbandgap_ga VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
+X4 xbandgap_ga xbandgap_x xbandgap_s6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+X5 xbandgap_ga xbandgap_pdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
+Cw1 VSS xbandgap_ga 2e-14
+.ends
+"""
+
+
+def test_drawn_core_breaks_only_the_mirror_outputs():
+    lines = refloop.break_at_gates(EXTRACTED).split("\n")
+    assert lines[0].split()[-2:] == ["xbandgap_ga", "xbandgap_ga_gates"]
+    assert lines[1].split()[2] == "xbandgap_ga_gates"
+    assert lines[2].split()[2] == "xbandgap_ga_gates"
+    assert lines[3].split()[1:3] == ["xbandgap_ga", "xbandgap_ga"]
+    assert lines[4] == EXTRACTED.split("\n")[4]
+    assert lines[5] == EXTRACTED.split("\n")[5]
+    assert lines[6] == "Cw1 VSS xbandgap_ga 2e-14"
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (EXTRACTED.replace("xbandgap_ga", "xbandgap_gb"), "no PMOS gate"),
+    (EXTRACTED.replace(".ends", ""), "no .ends"),
+    (EXTRACTED.replace(".subckt core", ".subckt other"), "no subcircuit core"),
+])
+def test_drawn_core_fails_without_its_loop_node(netlist, message):
+    with pytest.raises(refloop.LoopError, match=message):
+        refloop.break_at_gates(netlist)
+
