@@ -247,3 +247,31 @@ C {lab_pin.sym} 1020 270 0 1 {name=l221 lab=VSS}
 C {lab_pin.sym} 980 240 0 0 {name=l222 lab=IBN}
 C {lab_pin.sym} 1020 240 0 1 {name=l223 lab=VSS}
 T {MS4 2/10: matches MS3 on O1, so the two sinks add no systematic offset} 1110 230 0 0 0.2 0.2 {}
+T {RAIL HEADROOM} 1760 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 160 0 0 {name=MRP W=0.42 L=6.6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 130 0 1 {name=l300 lab=VDD}
+C {lab_pin.sym} 1820 190 0 1 {name=l301 lab=RV}
+C {lab_pin.sym} 1780 160 0 0 {name=l302 lab=VSS}
+C {lab_pin.sym} 1820 160 0 1 {name=l303 lab=VDD}
+T {MRP 0.42/6.6: half of M5 at full gate drive, sets RV high once M5 could hold O2 with twice MN2} 1910 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 300 0 0 {name=MRN W=3.2 L=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 270 0 1 {name=l310 lab=RV}
+C {lab_pin.sym} 1820 330 0 1 {name=l311 lab=VSS}
+C {lab_pin.sym} 1780 300 0 0 {name=l312 lab=IBN}
+C {lab_pin.sym} 1820 300 0 1 {name=l313 lab=VSS}
+T {MRN 3.2/4: copy of MN2 against MRP} 1910 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 440 0 0 {name=MC2 W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 410 0 1 {name=l320 lab=VDD}
+C {lab_pin.sym} 1820 470 0 1 {name=l321 lab=O2}
+C {lab_pin.sym} 1780 440 0 0 {name=l322 lab=RV}
+C {lab_pin.sym} 1820 440 0 1 {name=l323 lab=VDD}
+T {MC2 0.42/0.5: holds O2 high while the rail is too low for M5. The bias can arrive\nat a 0.9 V rail during a slow ramp, where M5 loses to MN2 and CMP went high} 1910 430 0 0 0.2 0.2 {}
