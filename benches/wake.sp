@@ -25,7 +25,7 @@ xdut vdd 0 la lb vccd pd clk rst_n anilimit
 .tran 10n {pd_start + pd_width + 120u} 0 20n
 
 .control
-save v(vdd) v(xdut.gate) v(xdut.xcore.vref) v(xdut.xcore.xcomparator_bok) v(start_time) v(release_time)
+save v(vdd) v(xdut.gate) v(xdut.xcore.vref) v(xdut.xcore.xcomparator_bok) v(xdut.xcore.xcomparator_rv) v(start_time) v(release_time)
 run
 write wake.raw
 let pd_begin = v(start_time)[0]
@@ -78,10 +78,11 @@ if t_release > release
 end
 
 * COMPARATOR READY AT THE SHUNT RELEASE
-* The comparator is ready once BOK, the gate of its clamp MC, stays above 90 % of the rail, where MC
-* is off and CMP is free to rise. A short PD can leave BOK high throughout, and then it is ready from
-* the start of PD.
-let not_ready = (v(xdut.xcore.xcomparator_bok) lt 0.9 * v(vdd)) * (time gt pd_begin) * time
+* The comparator is ready once BOK and RV, the gates of its clamps MC and MC2, both stay above 90 %
+* of the rail, where the clamps are off and CMP is free to rise. A short PD can leave BOK high
+* throughout, and then it is ready from the start of PD. Net names are those of the extracted core.
+let held = (v(xdut.xcore.xcomparator_bok) lt 0.9 * v(vdd)) + (v(xdut.xcore.xcomparator_rv) lt 0.9 * v(vdd))
+let not_ready = (held gt 0) * (time gt pd_begin) * time
 let t_ready = vecmax(not_ready)
 if t_ready < pd_begin
   let t_ready = pd_begin

@@ -109,3 +109,73 @@ no requirement was eased.
      - pd also sets both synchroniser stages asynchronously, so every pulse leaves the
        same state behind it.
      - seq testbench (edgeless pulse). Planted fault that removes the set.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists, testbenches and waveforms, and run outside the project at
+crossings of the ranges and at cases its testbenches did not cover. Each finding below was fixed in
+the circuit or the testbenches, and each has a row or a run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - After PD the comparator's bias-OK clamp held CMP low about 8 us after IBN returned, and the
+       reference may restart first, yet the sequencer releases the shunt after 8.5 cycles
+       regardless. Nothing measured either against the release.
+     - serious
+     - Matched sinks MS3 and MS4 settle the first stage within 0.5 us of bias. The clamp is timed
+       by a mirrored copy of IBN, 2 to 4 us at any rail. CC of the reference grew to 24 x 24 um so
+       that VREF settles from above after a restart. The hold stays 8 to 9 cycles.
+     - wake_vref and wake_comparator_ready at every corner. PD sweep of 0.5, 2 and 6 us pulses
+       over one shunt period at ss, field 1.5 (doc/crossings.md).
+   * - F2
+     - A slow rail ramp (5 ms, ff_70C) held GATE at 0.49 V with the rail near 0.5 V, because the
+       level shifter's latch left both nodes low below the thresholds. On the extracted core a
+       5 ms ramp also gave a GATE pulse near 1 V at a 0.9 V rail at every corner, where the
+       comparator was biased but its second stage could not hold its output.
+     - serious
+     - The level shifter's output is the NOR of both latch sides, so it is high only in the set
+       state. The comparator holds O2 high through MC2 while a replica of its second stage says the
+       rail is too low for it.
+     - startup_false_shunt_ramps (35 us and 5 ms ramps) at every corner. Ramps of 35 us, 100 us,
+       1 ms and 5 ms at every corner (doc/crossings.md).
+   * - F3
+     - The reference's loop and block testbenches loaded VREF with 50 fF and IBN with a diode, and
+       the comparator testbench fed IBN and INP from ideal sources.
+     - moderate
+     - The reference's loop is measured inside the extracted core, broken at the gates that GA
+       drives, with the comparator and divider as drawn. The block testbenches load VREF with the
+       comparator and 100 fF of wiring, take IBN from the reference and INP from the divider, and
+       load CMP with the buffer and R3.
+     - ref_loop_pm, the comparator and reference rows.
+   * - F4
+     - The switch's on-resistance read 1.996 ohm against its 2 ohm budget at ss_0C.
+     - moderate
+     - 100 fingers of 15 um (1500/0.5 um), 1.81 ohm at ss_0C. Hot is the worst case (2.22 ohm at ss
+       and 70 C), where regulation at field 1.5 still holds.
+     - switch_on_resistance. reg at ss with field 1.5 (doc/crossings.md).
+   * - F5
+     - The README and the datasheet stated more than was run.
+     - minor
+     - Documents name the run behind each figure. The datasheet states that PD must come from the
+       VCCD domain and that CLK must run through the hold.
+     - README and datasheet.
+   * - F6
+     - The CI script stopped on missing Debian packages that it could install.
+     - minor
+     - It installs make, Icarus Verilog and python3-venv when they are missing.
+     - CI on a clean machine.
+   * - F7
+     - Upper-trip sigma 10.8 mV against the 10 mV stretch goal.
+     - stretch
+     - One attempt: the amplifier's input pair doubled to 720/3.6 um, offset sigma 0.57 to 0.43 mV.
+     - trip_sigma_stretch.
+

@@ -16,13 +16,17 @@ anilimit is a hysteretic shunt limiter for the rectified rail of an inductively 
 
 ## Operation
 
-In regulation the switches open at the lower trip and close at the upper trip. With the testbench coil (10 uH secondary, Q = 10, tuned to 600 kHz, 1 uF rail capacitor, 150 ohm load) one cycle takes about 12.5 us at typical field, and the rail ripples between 2.93 and 3.09 V.
+In regulation the switches open at the lower trip and close at the upper trip, so the rail ripples between the two trips plus the overshoot of one comparator and buffer delay. With the testbench coil (10 uH secondary, Q = 10, tuned to 600 kHz, 1 uF rail capacitor, 150 ohm load) the rail stays within the band given in the table below.
 
-Power-down (PD high) forces the shunt on and removes the bias of the reference, the comparator and the divider. The rail then discharges into the load. When PD falls, the sequencer keeps the shunt on until the 9th rising edge of CLK, 8 to 9 cycles later, while the reference restarts. The comparator takes over after that. A PD pulse of any length, even one with no clock edge in it, gets the whole hold.
+Power-down (PD high) forces the shunt on and removes the bias of the reference, the comparator and the divider. The rail then discharges into the load. When PD falls, the sequencer keeps the shunt on until the 9th rising edge of CLK, 8 to 9 cycles later, while the reference restarts and the comparator's bias-OK clamp lets go. The wake testbench shows both ready before the shunt is released. A PD pulse of any length, even one with no clock edge in it, gets the whole hold.
 
-The host must keep RST_N high from the moment PD is asserted until the hold after it has ended. PD wins over RST_N while PD is high, but RST_N asserted after PD falls ends the hold at once.
+At power-up with VCCD absent, both level shifters read 0, so the shunt is not forced and bias is not removed. The reference holds the comparator's bias off while its rail check fails, and the comparator holds CMP low until its bias has been present for a few microseconds and until the rail leaves its second stage enough headroom. If VCCD is lost while PD is high, the level shifters reset to 0 and the shunt is released.
 
-At power-up with VCCD absent, both level shifters read 0, so the shunt is not forced and bias is not removed. The reference holds the comparator's bias off until the rail has about VREF + |VTP| of headroom (2.0 V at ff_70C, 2.4 V at ss_0C), and the comparator keeps CMP low for about 8 us after its bias arrives. If VCCD is lost while PD is high, the level shifters reset to 0 and the shunt is released.
+## Host rules
+
+- PD must come from the VCCD domain. PD driven high while VCCD is absent gives Y = 1 at its level shifter, so the limiter powers down with no logic supply and no clock to end the hold.
+- CLK must run through the whole hold after PD, because the sequencer counts its edges. A stopped clock holds the shunt on.
+- RST_N must stay high from the moment PD is asserted until the hold after it has ended. PD wins over RST_N while PD is high, but RST_N asserted after PD falls ends the hold at once.
 
 ## Electrical characteristics
 

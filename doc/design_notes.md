@@ -6,11 +6,21 @@ These notes keep each design failure met while the limiter was brought up, with 
 
 **Rail locked at 1.44 V by a false shunt (reg, tt_27C).** The reference starts delivering IBN at a rail of 1.1 to 1.4 V. There the comparator's second stage cannot turn its PMOS on hard enough against the mirrored load, so CMP went high, GATE followed, and the shunt held the rail at the level where it happened. We added a rail check to the reference: MP27, gated by VREF, must beat a 0.3 uA sink before MP26 passes IBN, which needs about VREF + |VTP| of rail (2.0 V at ff_70C, 2.4 V at ss_0C). MN30 and MN31 ground IBN while it is held off, because switch leakage alone half-biased the comparator and confused its no-bias detector at a 1.5 V rail.
 
-**False shunt pulse when the bias arrives (startup, tt_27C, 2.3 V GATE pulse at a 2.3 V rail).** From the no-bias state the first stage takes about 7 us to settle, because the clamp MK holds O1 near the mirror node until the tail current pulls it down. The no-bias clamp on the second stage let go within a microsecond, so CMP went high while O1 was still high. The clamp is now released slowly: the inverter's pull-up is two 0.42/20 PMOS in series charging a 1 pF MIM capacitor, so the clamp holds for about 8 us after the bias arrives and engages again at once when it goes. The peak gate voltage during the ramp fell to 0.19 V. After power-down the clamp keeps CMP low for a few microseconds past the sequencer's 8.5-cycle hold. The rail is below the lower trip then and still charging, so the wake figure stays at 12 to 20 us against 50 us.
+**False shunt pulse when the bias arrives (startup, tt_27C, 2.3 V GATE pulse at a 2.3 V rail).** From the no-bias state the first stage takes about 7 us to settle, because the clamp MK holds O1 near the mirror node until the tail current pulls it down. The no-bias clamp on the second stage let go within a microsecond, so CMP went high while O1 was still high. The clamp is now released slowly: the inverter's pull-up is two 0.42/20 PMOS in series charging a 1 pF MIM capacitor, so the clamp holds for about 8 us after the bias arrives and engages again at once when it goes. The peak gate voltage during the ramp fell to 0.19 V. After power-down the clamp keeps CMP low for a few microseconds past the sequencer's 8.5-cycle hold. The rail is below the lower trip then and still charging, so the wake figure stays at 12 to 20 us against 50 us. The wake readiness row later refused this slow release, and the clamp was timed from IBN instead (below).
 
 **Shunt released after 7.5 clock cycles in the wake testbench, 8.5 in the sequencer's own testbench.** The adc_bridge between the analog CLK pin and the d_cosim model had separate low and high thresholds, and a time step that fell inside the band gave X. Verilog counts both 0 to X and X to 1 as rising edges, so the counter advanced twice on some clock edges and the hold depended on where PD fell in time (6.5 to 8.5 cycles). The bridge now has one threshold at half of VCCD.
 
 **Rail never charged in the first whole-circuit run.** The pickup model's drive amplitude was still a placeholder. `benches/pickup_tune.sp` now finds field 1.0 as the drive at which the bridge, with no limiter, delivers 50 mA into a 3.0 V source at tt_27C (6.2 V, 50.07 mA).
+
+**Comparator not ready when the shunt was released after PD (wake, ss_0C, readiness -2.3 us).** With the first stage's mirror starved, PG floated up to the rail and decayed for about 8 us, and MK then held O1 high, which is why the clamp had been made slow. Two matched 0.1 uA sinks from IBN (MS3 on PG, MS4 on O1) settle the first stage within 0.5 us of bias, so the clamp can let go much sooner.
+
+**False shunt in the power testbench once the clamp was fast (tt_27C and ss_0C, rail held at 3.0 V).** After its restart VREF undershot by up to 4 %, and a comparator released during the dip latched the shunt at a rail inside the hysteresis band. The old clamp's pull-up current rose steeply with the rail, so no capacitor served both this case and the wake at ss_0C.
+- MI2 and MI3 now charge CB (8 x 8 um) with a mirrored 0.2 uA from IBN (MR1, MR2), so the clamp lets go 2 to 4 us after bias at any rail.
+- CC of the reference is 24 x 24 um, so VREF settles from above.
+
+**GATE followed the rail during slow ramps (startup, 5 ms ramp, ff_70C, 0.49 V at a 0.5 V rail).** Below the thresholds the level shifter's latch left N1 and N2 both low (ff) or both high (ss). Y, the inverter of N1, then followed the rail, and FORCEH turned the shunt on. Y is now the NOR of N1 and the inverse of N2, so it is high only in the set state.
+
+**False shunt at a 0.9 V rail on the extracted core (startup, 5 ms ramp, GATE 1.04 V at tt_27C, 1.14 V at ss_0C, 0.90 V at ff_70C).** The schematic passed these ramps. In the extraction the reference started later, near a 0.88 V rail, and VREF jumped to 0.6 V while the rail check's output still read OK, because its sink (MN28, gated by VREF) is weak at such a VREF. IBN flowed for about 60 us, the clamp timer ran out, and the second stage could not hold O2 high: with only the rail on its gate M5 loses to MN2 below about 1 V. The comparator now has a replica of its second stage (MRP, half of M5 at full gate drive, against MRN, a copy of MN2) whose output RV holds O2 high through MC2 until M5 could win with a factor of two. It draws a copy of the second stage's 0.4 uA while biased and nothing in power-down.
 
 ## Sequencer
 
@@ -30,6 +40,8 @@ RTL simulation and the gates differ in one case that the host must avoid anyway.
 - The kit bins the 5 V devices by total width, so W = 15 with nf = 15 gave 0.45 uA/um against 0.74 uA/um for W = 1, and the mirror ratios broke. The mirrors now repeat one 2/2 unit device.
 - With equal degeneration in the amplifier's load and second stage, the operating point at ff_70C could latch with VREF at 3.4 V. The second-stage resistor R6 is now twice the load's, so MN6 can never pull harder than the load can sink.
 - A start-up variant that shorted the first-stage output to the load's diode node had a stuck operating point and was dropped. The loop measurement refuses an operating point with VREF outside 1.0 to 1.45 V.
+- The amplifier's offset comes mostly from its input pair with the kit's mismatch coefficients (about 0.47 of 0.57 mV). A load mirror of four times the area left the offset at 0.566 mV and slowed the wake-up from 4.5 to 16.7 us, so it was not kept. MP1 and MP2 went from 360/3.6 to 720/3.6 um, and the offset sigma fell to 0.43 mV (30 samples, tt_27C).
+- The larger pair and CC slowed the restart after PD. On a 2.35 V rail at ss_0C the reference now takes 6.5 us to settle within 1 % (5.8 us to 3 %), against 5.2 us before and the plan's 6 us.
 - Voltage injection alone at the loop break showed a false second unity-gain crossing near 5 MHz and would have reported -98 degrees. `benches/refloop.py` uses both of Middlebrook's injections.
 
 ## Comparator and divider
@@ -45,12 +57,15 @@ RTL simulation and the gates differ in one case that the host must avoid anyway.
 - A VCCD sense stack of four 0.42/20 PMOS drew 52 nA at ff_70C. Twelve in series draw 17.6 nA and still reset Y within 15 us at a 1.5 V rail.
 - xschem's `lvs_ignore=short` did not merge two nets that both carried labels, so the LVS netlist left the switch unconnected. The inner side of each estimated wire resistor is drawn as an unlabelled wire.
 - The plan's switch of 1200/0.5 um in 80 fingers measured 2.23 ohm at a 2.7 V gate at ss_0C, against 2 ohm. It is now 1350/0.5 um in 90 fingers of 15 um (2.00 ohm, gate capacitance 4.2 pF for both switches).
+- With 100 fingers of 15 um (1500/0.5 um) the switch reads 1.81 ohm at a 2.7 V gate at ss_0C. Hot is the worst case, not slow: at ss and 70 C it reads 2.22 ohm and at ff_70C 2.03 ohm. Regulation at ss with field 1.5 holds at both 0 and 70 C (2.92 to 3.13 V), with the gate near 3 V.
 
 ## Testbench traps
 
 - `.meas ... at=` another measure's name fails in ngspice; `find ... when` is used instead.
 - `{vdd}` is substituted only outside `.control`, and not inside a quoted `param=` expression, where the bare name works.
 - The first cut of each schematic was placed by a short script; the schematics are edited as the sources from now on.
+- Once the core is simulated from its extraction, an inner net of a leaf is named `xcomparator_bok`, not `xcomparator.bok`, so the wake testbench probes the extracted names and runs only on the drawn core.
+- A command testbench must read the configured netlist. The reference loop is therefore broken inside the extracted core, at the gates that GA drives (where RLOOP sits in the schematic), and not in the reference's own schematic.
 
 ## Core layout
 
