@@ -24,7 +24,7 @@ At power-up with VCCD absent, both level shifters read 0, so the shunt is not fo
 
 ## Host rules
 
-- PD must come from the VCCD domain. PD driven high while VCCD is absent gives Y = 1 at its level shifter, so the limiter powers down with no logic supply and no clock to end the hold.
+- PD must come from the VCCD domain. PD driven high while VCCD is absent gives Y = 1 at its level shifter, so the limiter is powered down although the logic supply is off.
 - CLK must run through the whole hold after PD, because the sequencer counts its edges. A stopped clock holds the shunt on.
 - RST_N must stay high from the moment PD is asserted until the hold after it has ended. PD wins over RST_N while PD is high, but RST_N asserted after PD falls ends the hold at once.
 
