@@ -5,7 +5,8 @@ source [file join [file dirname [info script]] draw.tcl]
 # first use, bottom first.
 # M1 and M2 are split in halves, placed M1 M2 M2 M1 about a common centre.
 # MR2 is placed between MI2 and MI3.
-# MBP stands in the PMOS row, which has room, so the NMOS rows set no width.
+# MBP and MRN stand in the PMOS rows, which have room, so the NMOS rows set
+# no width.
 set devices {
     MB   nfet 8    4   1 n  IBN  IBN  VSS  VSS
     MT   nfet 10   4   1 n  TAIL IBN  VSS  VSS
@@ -27,13 +28,16 @@ set devices {
     M7   pfet 1    0.5 1 p  CMP  O2   VDD  VDD
     MC   pfet 0.42 0.5 1 p  O2   BOK  VDD  VDD
     MBP  nfet 1    0.5 1 p  IBN  PDH  VSS  VSS
+    MRP  pfet 0.42 6.6 1 p  RV   VSS  VDD  VDD
     MU1  pfet 0.42 20  1 u  NU   IBN  VDD  VDD
     MU2  pfet 0.42 20  1 u  NV   IBN  NU   VDD
     MU3  pfet 0.42 20  1 u  NW   IBN  NV   VDD
+    MC2  pfet 0.42 0.5 1 u  O2   RV   VDD  VDD
     MU4  pfet 0.42 20  1 v  NB   IBN  NW   VDD
     MI2  pfet 2    10  1 v  BOK  NR   VDD  VDD
     MR2  pfet 2    10  1 v  NR   NR   VDD  VDD
     MI3  pfet 2    10  1 v  BOK  NR   VDD  VDD
+    MRN  nfet 3.2  4   1 v  RV   IBN  VSS  VSS
 }
 # name W L row top bottom
 set capacitors {
