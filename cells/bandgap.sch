@@ -157,9 +157,10 @@ T {matches R3} 1140 635 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 560 0 0 {name=l44 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 1100 620 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 590 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 590 0 0 {name=CC model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-T {24 x 24 um, about 1.15 pF (was 20 x 20), dominant pole at X. With 0.8 pF VREF undershot
-by up to 4 % after PD, which a waking comparator reads as a trip} 1360 635 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 590 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {30 x 30 um, about 1.8 pF (was 24 x 24), dominant pole at X. With less, VREF undershot by
+3 to 4 % while settling from above after a start or PD, and a comparator released in the dip
+latched a false shunt with the rail held at 3.0 V (extracted core)} 1360 635 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 560 0 0 {name=l47 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1320 620 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 590 0 0 {name=MN6

@@ -46,7 +46,7 @@ set res_table {
     R6 0.69 1910  24 VSS S6
 }
 
-set cap_table {XCC 24 24 X VSS}      ;# name w l top bottom
+set cap_table {XCC 30 30 X VSS}      ;# name w l top bottom
 set emitter_nets {A E2}              ;# Q1, Q2
 
 # ROWS

@@ -41,7 +41,7 @@ set devices {
 }
 # name W L row top bottom
 set capacitors {
-    XCB  8  8  p  BOK VSS
+    XCB  4  4  p  BOK VSS
 }
 
 lay::reset
