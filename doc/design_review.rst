@@ -132,8 +132,8 @@ the circuit or the testbenches, and each has a row or a run that covers it.
        regardless. Nothing measured either against the release.
      - serious
      - Matched sinks MS3 and MS4 settle the first stage within 0.5 us of bias. The clamp is timed
-       by a mirrored copy of IBN, 2 to 4 us at any rail. CC of the reference grew to 24 x 24 um so
-       that VREF settles from above after a restart. The hold stays 8 to 9 cycles.
+       by a mirrored copy of IBN, about 1 us at any rail. CC of the reference grew to 30 x 30 um so
+       that VREF settles from above after a restart without a dip. The hold stays 8 to 9 cycles.
      - wake_vref and wake_comparator_ready at every corner. PD sweep of 0.5, 2 and 6 us pulses
        over one shunt period at ss, field 1.5 (doc/crossings.md).
    * - F2

@@ -22,6 +22,10 @@ These notes keep each design failure met while the limiter was brought up, with 
 
 **False shunt at a 0.9 V rail on the extracted core (startup, 5 ms ramp, GATE 1.04 V at tt_27C, 1.14 V at ss_0C, 0.90 V at ff_70C).** The schematic passed these ramps. In the extraction the reference started later, near a 0.88 V rail, and VREF jumped to 0.6 V while the rail check's output still read OK, because its sink (MN28, gated by VREF) is weak at such a VREF. IBN flowed for about 60 us, the clamp timer ran out, and the second stage could not hold O2 high: with only the rail on its gate M5 loses to MN2 below about 1 V. The comparator now has a replica of its second stage (MRP, half of M5 at full gate drive, against MRN, a copy of MN2) whose output RV holds O2 high through MC2 until M5 could win with a factor of two. It draws a copy of the second stage's 0.4 uA while biased and nothing in power-down.
 
+**False shunt in the power testbench on the extracted core (tt_27C, rail held at 3.0 V).** The schematic passed, but on the extraction VREF, settling from above after the rail check let IBN through, undershot to 1.198 V, below TAP (1.215 V with CMP low), about 2 us after the clamp had let go. The comparator latched the shunt, because 3.0 V lies inside the hysteresis band. Removing the 0.7 pF of n-well capacitance that the extraction puts on the amplifier's TAIL net did not change this, so the cause is the loop's settling and not that well. CC grew from 24 x 24 to 30 x 30 um (phase margin 69 to 71 deg on the extraction), and VREF now settles from above without the dip.
+
+**Comparator not ready at the release after PD on the extracted core (wake, ss_0C, readiness -0.8 us, VREF 3.1 % low).** The reference restarts more slowly in the extraction, and IBN arrived about 4.5 us after PD fell. With CC at 30 x 30 um VREF is within 0.35 % at the release, and CB went from 8 x 8 to 4 x 4 um, so the clamp lets go about 1 us after bias. Runs of CB from 3 to 8 um on a side and of CC at 24 and 30 um were made on the extracted netlist before the change (power at tt_27C, wake at ss_0C).
+
 ## Sequencer
 
 **A PD pulse that holds no clock edge got a hold two cycles short.** The synchroniser never saw such a pulse, so counting began on the first edge after it and busy cleared on the 7th edge. pd now sets both synchroniser stages asynchronously, so every pulse leaves the same state behind. The self-checking testbench drives such a pulse, and the planted fault `sequencer_sync_not_set` removes the set and is caught by it.
