@@ -54,7 +54,7 @@ C {lab_pin.sym} 180 -240 0 0 {name=l18 lab=N2}
 C {lab_pin.sym} 220 -210 0 0 {name=l19 lab=N1}
 C {lab_pin.sym} 220 -240 0 0 {name=l20 lab=VDD}
 T {0.42/2, weak so the VCCD-level pull-downs win} 260 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -240 0 0 {name=M6 W=0.42 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -240 0 0 {name=M6 W=0.42 L=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -62,7 +62,8 @@ C {lab_pin.sym} 640 -270 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 600 -240 0 0 {name=l22 lab=N1}
 C {lab_pin.sym} 640 -210 0 0 {name=l23 lab=N2}
 C {lab_pin.sym} 640 -240 0 0 {name=l24 lab=VDD}
-T {matches M5} 680 -210 0 0 0.2 0.2 {}
+T {0.42/6, a third of M5, so the latch powers up reset when VCCD is absent. With M5 and M6 matched,
+mismatch alone decided the state below the sense threshold, and Y followed a 0.8 V rail at ff_70C} 680 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 -240 0 0 {name=M7 W=2 L=0.5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -68,9 +68,11 @@ class Case:
         self.serial = 0
 
     def command(self, config):
-        command = ["signoff", "sim", str(config.relative_to(ROOT)), self.bench, "--corner", self.corner]
-        if self.at:
-            command += ["--at", ",".join(f"{key}={value}" for key, value in self.at.items())]
+        # One core a run: the pool's workers are the parallelism.
+        command = ["signoff", "sim", "-j", "1", str(config.relative_to(ROOT)), self.bench, "--corner", self.corner]
+        # A comma would list values of one parameter, so each parameter gets its own --at.
+        for key, value in self.at.items():
+            command += ["--at", f"{key}={value}"]
         if self.samples:
             command += ["--samples", str(self.samples), "--seed", "1"]
         return command
@@ -122,16 +124,14 @@ def run_case(case, index):
     log = BUILD / "logs" / f"{case.bench}.{case.corner}.{case.serial}.log"
     log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     table = ROOT / "build" / "signoff" / f"{NAME}-w{index}.sim.{case.bench}" / "spec" / "table.md"
-    if result.returncode != 0:
-        last = (result.stdout + result.stderr).strip().splitlines()
-        case.error = last[-1] if last else f"exit {result.returncode}"
-        return
+    # A missed row also ends the command with 1, so only a run that printed no figures is an error.
     case.figures = read_figures(result.stdout, case.bench)
-    if not case.figures:
-        case.error = "the bench printed no figures"
     if table.exists():
         case.table = read_table(table.read_text())
         table.unlink()
+    if not case.figures or (result.returncode != 0 and not case.table):
+        last = (result.stdout + result.stderr).strip().splitlines()
+        case.error = f"exit {result.returncode}: " + (last[-1] if last else "no output")
 
 
 def worker(index, waiting):
@@ -170,7 +170,9 @@ def status_of(case):
     if not case.table:
         return "no row judged here"
     missed = [row for row in case.table if "missed" in row["status"]]
-    return "missed" if missed else "met"
+    if not missed:
+        return "met"
+    return "stretch missed" if all("stretch" in row["status"] for row in missed) else "missed"
 
 
 def write_report(found, started, seconds):
@@ -187,8 +189,10 @@ def write_report(found, started, seconds):
         f"{os.cpu_count()} cores, {seconds / 60:.0f} min. Every bench was run by `signoff sim` "
         "against configurations that the script writes to build/crossings/, each of which "
         "includes signoff/anilimit.toml and adds the two corners with swapped passives. "
-        "The rows and their status are signoff's own tables, and a row limited to other corners "
-        "is not judged at a crossing. A failed run is listed as an error.",
+        "The rows and their status are signoff's own tables. Note that `signoff sim` judges every "
+        "row of a bench at the corner asked for, also a row that the configuration limits to other "
+        "corners (for example the 0.3 us delay budget of tt_27C), so such a miss is against a bar "
+        "that was not written for that condition. A run that printed no figures is listed as an error.",
         "",
         "| Crossing | Corner | Set with --at |",
         "|---|---|---|",
@@ -215,7 +219,7 @@ def write_report(found, started, seconds):
             lines += ["", "Printed figures:", ""]
             for case in (c for c in found if c.group == group):
                 lines.append(f"- {case.label}, {case.bench} at {case.corner}: {case.figures or status_of(case)}")
-    failures = [case for case in found if status_of(case) not in ("met", "no row judged here")]
+    failures = [case for case in found if status_of(case) not in ("met", "no row judged here", "stretch missed")]
     lines += ["", "## Misses and errors", ""]
     if failures:
         for case in failures:

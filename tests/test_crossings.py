@@ -50,3 +50,19 @@ def test_parameters_follow_the_deck():
     assert "vdd" in crossings.bench_parameters("bandgap")
     with pytest.raises(SystemExit):
         crossings.bench_parameters("nobench")
+
+
+def test_each_parameter_gets_its_own_at_flag():
+    case = crossings.Case("pd", "label", "wake", "ss_0C", {"field": "1.5", "pd_width": "2u"})
+    command = case.command(crossings.BUILD / "crossings_w0.toml")
+    assert command[command.index("--at") + 1] == "field=1.5"
+    assert command.count("--at") == 2 and "pd_width=2u" in command
+
+
+def test_a_missed_stretch_row_alone_is_no_miss():
+    rows = crossings.read_table((ROOT / "tests" / "cases" / "crossings_table.md").read_text())
+    rows[1]["status"] = "missed on the schematic (stretch)"
+    case = crossings.Case("sigma", "label", "trip", "ss_0C")
+    case.table, case.figures = rows, "upper_v=3.06"
+    assert crossings.status_of(case) == "stretch missed"
+

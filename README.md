@@ -83,8 +83,10 @@ Other targets:
 
 | Target | What it runs |
 |---|---|
-| `make build` | netlists of every leaf for simulation and for LVS, and the sequencer for ngspice's d_cosim |
-| `make tb CORNER=tt_27C` | the whole limiter on transistors at one corner (reg and wake) |
+| `make build` | netlists of every leaf for simulation and for LVS, the core's layout, and the sequencer for ngspice's d_cosim |
+| `make core-layout lvs pex` | the core's layout from its Magic scripts, Netgen LVS against the leaves' LVS netlists, and a capacitance-only extraction in `build/pex/` |
+| `make core-plot` | `doc/core_layout.png` from the core's GDS |
+| `make tb CORNER=tt_27C` | the whole limiter on transistors at one corner (reg and wake), with the extracted core |
 | `make mc SEED=1` | mismatch draw SEED of the trip and start-up testbenches (two samples, the least that `signoff sim` runs) |
 | `make wake` | wake-up at every corner |
 | `make seq` | the sequencer's self-checking testbench (`seq-bench`), its Icarus reset test (`seq-reset`) and its stock OpenROAD flow on sky130hd (`seq-flow`) |
@@ -97,9 +99,10 @@ Other targets:
 |---|---|
 | `cells/` | one xschem schematic a leaf: bandgap, comparator, divider, lshift, buffer, switch |
 | `spice/` | `core.spice` (reference, comparator, divider) and `anilimit.spice` (top level) |
+| `layout/` | Magic Tcl that draws the core (`core.tcl`) from the reference, comparator and divider cells, the Netgen setup and the plot script |
 | `rtl/` | `sequencer.sv` |
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints and script |
 | `benches/` | ngspice testbenches, the shared pickup-coil model, the sequencer's testbenches and the reference loop measurement |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | `anilimit.toml` (every locked row, kind models), `core.toml` (the drawn core, kind analog), the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `cases/`, and planted faults in `faults/` |
-| `doc/` | datasheet, design review, design notes and plots |
+| `doc/` | datasheet, design review, design notes, the crossings record and its generator, plots |
