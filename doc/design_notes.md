@@ -26,6 +26,10 @@ These notes keep each design failure met while the limiter was brought up, with 
 
 **Comparator not ready at the release after PD on the extracted core (wake, ss_0C, readiness -0.8 us, VREF 3.1 % low).** The reference restarts more slowly in the extraction, and IBN arrived about 4.5 us after PD fell. With CC at 30 x 30 um VREF is within 0.35 % at the release, and CB went from 8 x 8 to 4 x 4 um, so the clamp lets go about 1 us after bias. Runs of CB from 3 to 8 um on a side and of CC at 24 and 30 um were made on the extracted netlist before the change (power at tt_27C, wake at ss_0C).
 
+**GATE followed a 0.8 V rail in 2 of 30 mismatch samples (crossing runs, startup, 1 ms and 5 ms ramps, ff_70C).** The nominal run passed. With VCCD absent the sense stack cannot pull VCCDOFF up below about 0.8 V, so the latch of the FORCE level shifter was left to its power-up state, which mismatch between the matched pull-ups M5 and M6 decided. M6 is now 0.42/6 um, a third of M5, so the latch powers up reset, and the 30-sample run at ff_70C with the 5 ms ramp reads at most 0.12 V. The case is kept as the row startup_false_shunt_slow_ramp.
+
+**Short PD pulses at ss_0C with field 1.5 (crossing runs).** After every release the rail stayed within 2.66 to 3.21 V, and it was back within 2.70 to 3.35 V at most 9.5 us after the release. Three cases still read 1000 in the wake figure, because its hold check expects GATE to fall 8 to 9.5 cycles after PD. When a 0.5 or 2 us PD ends with the rail above the lower trip, the comparator keeps the shunt on after the hold, and GATE fell 11.8 to 13 cycles after PD, which is correct operation. The reference error at the release reached 3.07 and 3.42 % in two of the 0.5 us cases, against the 3 % of the wake_vref row, which is written for the 20 us PD. With the 20 us PD and field 1.5 the comparator was ready 0.36 us after the release, where the row wake_comparator_ready (field 0.7 at ss_0C) reads +0.38 us.
+
 ## Sequencer
 
 **A PD pulse that holds no clock edge got a hold two cycles short.** The synchroniser never saw such a pulse, so counting began on the first edge after it and busy cleared on the 7th edge. pd now sets both synchroniser stages asynchronously, so every pulse leaves the same state behind. The self-checking testbench drives such a pulse, and the planted fault `sequencer_sync_not_set` removes the set and is caught by it.
