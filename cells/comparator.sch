@@ -30,7 +30,7 @@ C {lab_pin.sym} 220 -430 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 180 -460 0 0 {name=l14 lab=PDH}
 C {lab_pin.sym} 220 -460 0 1 {name=l15 lab=VSS}
 T {MBP 1/0.5: holds IBN at VSS in power-down} 310 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -320 0 0 {name=MT W=10 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -320 0 0 {name=MT W=12 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -38,7 +38,8 @@ C {lab_pin.sym} 220 -350 0 1 {name=l16 lab=TAIL}
 C {lab_pin.sym} 220 -290 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 180 -320 0 0 {name=l18 lab=IBN}
 C {lab_pin.sym} 220 -320 0 1 {name=l19 lab=VSS}
-T {MT 10/4: tail 1.25 uA, wide for 0.2 V headroom at ss_0C} 310 -330 0 0 0.2 0.2 {}
+T {MT 12/4: tail 1.5 uA (was 10/4), wide for 0.2 V headroom at ss_0C. The larger CC of the reference
+slowed the rising delay to 0.301 us at tt_27C, and the extra tail current brings it back under 0.3 us} 310 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -180 0 0 {name=MN2 W=3.2 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

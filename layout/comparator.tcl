@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # no width.
 set devices {
     MB   nfet 8    4   1 n  IBN  IBN  VSS  VSS
-    MT   nfet 10   4   1 n  TAIL IBN  VSS  VSS
+    MT   nfet 12   4   1 n  TAIL IBN  VSS  VSS
     M1A  nfet 10   10  1 n  PG   INP  TAIL VSS
     M2A  nfet 10   10  1 n  O1   INN  TAIL VSS
     M2B  nfet 10   10  1 n  O1   INN  TAIL VSS

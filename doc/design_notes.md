@@ -30,6 +30,8 @@ These notes keep each design failure met while the limiter was brought up, with 
 
 **Short PD pulses at ss_0C with field 1.5 (crossing runs).** After every release the rail stayed within 2.66 to 3.21 V, and it was back within 2.70 to 3.35 V at most 9.5 us after the release. Three cases still read 1000 in the wake figure, because its hold check expects GATE to fall 8 to 9.5 cycles after PD. When a 0.5 or 2 us PD ends with the rail above the lower trip, the comparator keeps the shunt on after the hold, and GATE fell 11.8 to 13 cycles after PD, which is correct operation. The reference error at the release reached 3.07 and 3.42 % in two of the 0.5 us cases, against the 3 % of the wake_vref row, which is written for the 20 us PD. With the 20 us PD and field 1.5 the comparator was ready 0.36 us after the release, where the row wake_comparator_ready (field 0.7 at ss_0C) reads +0.38 us.
 
+**Comparator rising delay 0.301 us against 0.3 us (whole run, tt_27C).** The comparator testbench takes VREF from the reference, and with CC at 30 x 30 um the reference recovers more slowly from the pair's kick when the comparator switches. MT went from 10/4 to 12/4 um (tail 1.25 to 1.5 uA), and the rising delay reads 0.288 us (the offset sigma 1.54 mV, 30 samples). doc/crossings.md was recorded before this change.
+
 ## Sequencer
 
 **A PD pulse that holds no clock edge got a hold two cycles short.** The synchroniser never saw such a pulse, so counting began on the first edge after it and busy cleared on the 7th edge. pd now sets both synchroniser stages asynchronously, so every pulse leaves the same state behind. The self-checking testbench drives such a pulse, and the planted fault `sequencer_sync_not_set` removes the set and is caught by it.
