@@ -30,39 +30,54 @@ At power-up with VCCD absent, both level shifters read 0, so the shunt is not fo
 
 ## Electrical characteristics
 
-The figures come from the whole run named in the README (`signoff run`, 2026-12-22). All of them are simulated on the schematic netlists with junction areas and estimated wire loads. None comes from an extracted layout or from the model, which are not built yet. The corners are tt_27C (tt, 27 C, field 1.0, VCCD 1.8 V), ss_0C (ss, 0 C, high passives, field 0.7, VCCD 1.62 V) and ff_70C (ff, 70 C, low passives, field 1.5, VCCD 1.95 V).
+The figures come from the whole run named in the README (`signoff run signoff/anilimit.toml` in `.ci/run`, commit 028e4c0, 2026-12-23). "Worst" is the value nearest its limit over the corners and mismatch samples of that row, "Least" and "Greatest" span the same runs. The corners are tt_27C (tt, 27 C, field 1.0, VCCD 1.8 V), ss_0C (ss, 0 C, high passives, field 0.7, VCCD 1.62 V) and ff_70C (ff, 70 C, low passives, field 1.5, VCCD 1.95 V). "Extracted core" rows simulate the reference, comparator and divider from the core's Magic extraction, capacitance only, with the level shifters, buffer and switch as schematics with estimated wire loads. "Schematic" rows are block testbenches of one leaf with its neighbours as loads. No figure comes from the model, which is not built yet.
 
-| Parameter | Condition | tt_27C | ss_0C | ff_70C | Limit | Unit |
-|---|---|---|---|---|---|---|
-| Upper trip | rail ramp at 1 V/ms | 3.059 | 3.060 | 3.052 | 2.75 to 3.25 | V |
-| Hysteresis | rail ramp at 1 V/ms | 101.9 | 104.9 | 98.6 | 70 to 140 | mV |
-| Upper-trip sigma | 30 mismatch samples, tt_27C | 10.8 | | | 25 (stretch 10) | mV |
-| Rail after settling, lowest | whole circuit, 150 to 400 us | 2.928 | 2.916 | 2.933 | 2.70 at least | V |
-| Rail after settling, highest | whole circuit, 150 to 400 us | 3.090 | 3.077 | 3.093 | 3.35 at most | V |
-| Wake-up | 20 us PD in regulation | 14.7 | 19.7 | 12.2 | 50 at most | us |
-| Shunt hold after PD | wake testbench | 8.51 | 8.51 | 8.51 | 8 to 9.5 | cycles |
-| Power-down current | rail at 3.3 V, no load | 17 | 24 | 16 | 2000 at most | nA |
-| Active static power | 3.0 V, below trip | 41.2 | | | 250 (stretch 60) | uW |
-| Reference error after start-up | 0 to 2.6 V in 100 us, from 2.4 V | 0.16 | 0.22 | 0.07 | 3 at most | % |
-| Reference loop phase margin | | 62.8 | 65.6 | 61.7 | 45 at least | deg |
-| Peak gate voltage, rail ramp | 30 samples at ss_0C, VCCD absent | | 0.237 | | 0.4 at most | V |
-| Reference error at 2.4 V | 30 samples at ss_0C | | 0.32 | | 3 at most | % |
+| Parameter | Worst | Where | Least | Greatest | Limit | Unit | From |
+|---|---|---|---|---|---|---|---|
+| Upper trip, rail rising, extracted core | 3.0657 | ss_0C | 3.055 | 3.0657 | at least 2.75, at most 3.25 | V | extracted core |
+| Hysteresis, extracted core | 112.56 | ss_0C | 102.91 | 112.56 | at least 70, at most 140 | mV | extracted core |
+| Upper-trip sigma at the rail, untrimmed | 0.010064 | tt_27C, sigma of 30 samples | 0.010064 | 0.010064 | at most 0.025 | V | extracted core |
+| Upper-trip sigma at the rail, stretch | 0.010064 | tt_27C, sigma of 30 samples | 0.010064 | 0.010064 | at most 0.01 | V | extracted core |
+| Lowest rail after settling, typical | 2.9123 | tt_27C | 2.9123 | 2.9123 | at least 2.7 | V | extracted core |
+| Highest rail after settling, typical | 3.1267 | tt_27C | 3.1267 | 3.1267 | at most 3.35 | V | extracted core |
+| Lowest rail after settling | 2.8945 | ss_0C | 2.8945 | 2.9164 | at least 2.7 | V | extracted core |
+| Highest rail after settling | 3.152 | ff_70C | 3.0953 | 3.152 | at most 3.35 | V | extracted core |
+| Peak shunt gate voltage during a 0 to 2.6 V rail ramp | 0.23047 | ss_0C sample 27 | 0.22316 | 0.23047 | at most 0.4 | V | extracted core |
+| Reference error at a 2.4 V rail, against its final value | 1.3056 | ss_0C sample 3 | 1.0749 | 1.3056 | at most 3 | % | extracted core |
+| Reference start-up at every corner | 1.1883 | ss_0C | 0.21507 | 1.1883 | at most 3 | % | extracted core |
+| Phase margin of the reference amplifier loop | 68.63 | ff_70C | 68.63 | 70.95 | at least 45 | deg | extracted core |
+| Rail back in 2.70 to 3.35 V with correct shunt switching after PD release | 23.158 | ss_0C | 11.446 | 23.158 | at most 50 | us | extracted core |
+| Rail current in power-down, rail held at 3.3 V, no load | 2.4191e-08 | ss_0C | 1.6818e-08 | 2.4191e-08 | at most 2e-06 | A | extracted core |
+| Active static power at 3.0 V, rail below trip | 43.612 | tt_27C | 43.612 | 43.612 | at most 250 | uW | extracted core |
+| Active static power, stretch | 43.612 | tt_27C | 43.612 | 43.612 | at most 60 | uW | extracted core |
+| Level shifter output after VCCD is lost with Y = 1, rail at the corner's vdd | 3.3108e-07 | ss_0C | 2.7595e-07 | 3.3108e-07 | at most 10 | % | schematic |
+| Level shifter output after VCCD is lost with Y = 1, rail held at 1.5 V | 7.2039e-07 | ss_0C | 6.1587e-07 | 7.2039e-07 | at most 10 | % | schematic |
+| Reference error at the shunt release after PD, against its value in regulation | 1.1706 | tt_27C | 0.13899 | 1.1706 | at most 3 | % | extracted core |
+| Comparator ready (BOK and RV at 90 % of the rail) before the shunt release after PD | 0.2032 | ss_0C | 0.2032 | 5.6818 | at least 0 | us | extracted core |
+| Peak shunt gate voltage during 0 to 2.6 V rail ramps of 35 us and 5 ms | 0.24088 | ss_0C ramp=35u | 0.075514 | 0.24088 | at most 0.4 | V | extracted core |
+| Peak shunt gate voltage during a 5 ms rail ramp, 30 mismatch samples | 0.11549 | ff_70C ramp=5m sample 1 | 0.06685 | 0.11549 | at most 0.4 | V | extracted core |
+| Reference error from the 2.4 V crossing on, 0 to 2.6 V rail ramp of 35 us | 33.662 | ss_0C ramp=35u | 4.8192 | 33.662 | at most 3 | % | extracted core |
+| Reference voltage, 1.236 V within 2% | 1.2363 | ss_0C | 1.236 | 1.2363 | at least 1.2113, at most 1.2607 | V | schematic |
+| Reference supply current with its IBN output | 5.881 | tt_27C | 5.881 | 5.881 | at most 6 | uA | schematic |
+| Reference amplifier input offset, sigma | 0.42551 | tt_27C, sigma of 30 samples | 0.42551 | 0.42551 | at most 0.75 | mV | schematic |
+| Comparator delay, rising output, 65 mV/us input ramp | 0.2884 | tt_27C | 0.2884 | 0.2884 | at most 0.3 | us | schematic |
+| Comparator delay, falling output, 65 mV/us input ramp | 0.25855 | tt_27C | 0.25855 | 0.25855 | at most 0.3 | us | schematic |
+| Comparator delay, rising output, 65 mV/us input ramp | 0.43216 | ss_0C | 0.27027 | 0.43216 | at most 0.5 | us | schematic |
+| Comparator delay, falling output, 65 mV/us input ramp | 0.28796 | ss_0C | 0.23053 | 0.28796 | at most 0.5 | us | schematic |
+| Comparator input offset, sigma | 1.5365 | tt_27C, sigma of 30 samples | 1.5365 | 1.5365 | at most 1.6 | mV | schematic |
+| R1/R2 relative sigma | 0.00079884 | tt_27C, sigma/mean of 30 samples | 0.00079884 | 0.00079884 | at most 0.001 |  | schematic |
+| Shunt switch on-resistance at a 2.7 V gate, with estimated wiring | 1.8095 | ss_0C | 1.8095 | 1.8095 | at most 2 | ohm | schematic |
+| Buffer delay into both switch gates, GATE rising | 2.2535 | ss_0C | 1.9165 | 2.2535 | at most 100 | ns | schematic |
+| Buffer delay into both switch gates, GATE falling | 2.6531 | ss_0C | 2.1558 | 2.6531 | at most 100 | ns | schematic |
+| Level shifter static current, Y at 0 or 1, VCCD on | 17.691 | ff_70C | 0.38348 | 17.691 | at most 50 | nA | schematic |
 
-## Blocks
+The row for the reference on a 35 us rail ramp is not met and stands in `signoff/pending`. The upper-trip sigma misses the 10 mV stretch goal by 0.06 mV, which is within the scatter of a 30-sample sigma.
 
-| Block | Figure | tt_27C | ss_0C | ff_70C | Budget | Unit |
-|---|---|---|---|---|---|---|
-| bandgap | VREF | 1.2364 | 1.2364 | 1.2362 | 1.236 within 2% | V |
-| bandgap | supply current with IBN | 5.88 | | | 6 | uA |
-| bandgap | amplifier offset sigma, 30 samples | 0.57 | | | 0.75 | mV |
-| comparator | delay, output rising | 0.278 | 0.351 | 0.282 | 0.3 (tt), 0.5 | us |
-| comparator | delay, output falling | 0.269 | 0.270 | 0.264 | 0.3 (tt), 0.5 | us |
-| comparator | offset sigma, 30 samples | 1.01 | | | 1.6 | mV |
-| divider | R1/R2 sigma, 30 samples | 0.080 | | | 0.1 | % |
-| switch | on-resistance at a 2.7 V gate | | 2.00 | | 2 | ohm |
-| buffer | delay into both switch gates, rising | 1.89 | 2.04 | 1.74 | 100 | ns |
-| buffer | delay into both switch gates, falling | 2.26 | 2.50 | 2.02 | 100 | ns |
-| lshift | static current | 2.1 | 0.4 | 17.6 | 50 | nA |
+## Layout
+
+The core (reference, comparator and divider) is drawn as one Magic cell by `layout/core.tcl`, 278.4 x 283.5 um (78,917 um2). It passes DRC in the KLayout deck and in Magic's full rules and matches its schematic in LVS (`signoff/core.toml`, same run). The reference sits on the left with its 7 x 7 pnp array (Q1 in the centre, the 24 units of Q2 around it, a ring of dummies), RA and RB interleaved from 16 segments each with RC beside them, and its input pair in an ABBA row in its own n-well. The comparator sits above the divider on the right. R1 and R2 are interdigitated from equal units with dummies at both ends, and R3 is drawn 0.35 um wide in series bars. A p+ ring to VSS and an n-well ring to VDD surround the core.
+
+![Core layout](core_layout.png)
 
 ## Sequencer
 
@@ -80,10 +95,11 @@ The figures come from the whole run named in the README (`signoff run`, 2026-12-
 
 ![Power-down for 20 us and wake-up at tt_27C](wake_tt_27C.png)
 
-Both plots were made by `make plots` from the reg and wake testbenches at tt_27C on the schematic netlists.
+Both plots were made by `make plots` from the reg and wake testbenches at tt_27C on the schematic netlists, before the core was drawn and before the repairs named in the design notes. They were not made again for this run.
 
 ## Limitations
 
-- The core is not drawn yet, so the trip rows, which the specification requires on the extracted core, are met only on the schematic.
-- The real-number model, the line sweep and the crossing corners are not built or run yet. `signoff/pending` lists each.
-- The upper-trip sigma misses the 10 mV stretch goal (10.8 mV). The reference amplifier's offset dominates it.
+- The level shifters, the buffer and the switches stay schematic with estimated wiring, as the specification allows. Only the core is drawn and extracted, and the extraction holds capacitance only.
+- ngspice has no periodic noise analysis, and its devices are silent in transient, so no figure here includes noise.
+- The real-number model, the carrier sweep and `make datasheet` are not built yet. `signoff/pending` lists each, with the crossing cases that are not mended yet.
+- The crossing runs in `doc/crossings.md` were made on commit 4b4ca96, before the comparator's tail grew from 10/4 to 12/4 um.
