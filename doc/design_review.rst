@@ -143,10 +143,12 @@ the circuit or the testbenches, and each has a row or a run that covers it.
        comparator was biased but its second stage could not hold its output.
      - serious
      - The level shifter's output is the NOR of both latch sides, so it is high only in the set
-       state. The comparator holds O2 high through MC2 while a replica of its second stage says the
-       rail is too low for it.
-     - startup_false_shunt_ramps (35 us and 5 ms ramps) at every corner. Ramps of 35 us, 100 us,
-       1 ms and 5 ms at every corner (doc/crossings.md).
+       state, and its latch is skewed (M6 a third of M5) so it powers up reset. The comparator
+       holds O2 high through MC2 while a replica of its second stage says the rail is too low for
+       it.
+     - startup_false_shunt_ramps (35 us and 5 ms ramps) at every corner, and
+       startup_false_shunt_slow_ramp (5 ms, 30 samples, ff_70C). Ramps of 35 us, 100 us, 1 ms and
+       5 ms at every corner (doc/crossings.md).
    * - F3
      - The reference's loop and block testbenches loaded VREF with 50 fF and IBN with a diode, and
        the comparator testbench fed IBN and INP from ideal sources.
