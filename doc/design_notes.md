@@ -51,7 +51,7 @@ RTL simulation and the gates differ in one case that the host must avoid anyway.
 - With equal degeneration in the amplifier's load and second stage, the operating point at ff_70C could latch with VREF at 3.4 V. The second-stage resistor R6 is now twice the load's, so MN6 can never pull harder than the load can sink.
 - A start-up variant that shorted the first-stage output to the load's diode node had a stuck operating point and was dropped. The loop measurement refuses an operating point with VREF outside 1.0 to 1.45 V.
 - The amplifier's offset comes mostly from its input pair with the kit's mismatch coefficients (about 0.47 of 0.57 mV). A load mirror of four times the area left the offset at 0.566 mV and slowed the wake-up from 4.5 to 16.7 us, so it was not kept. MP1 and MP2 went from 360/3.6 to 720/3.6 um, and the offset sigma fell to 0.43 mV (30 samples, tt_27C).
-- The larger pair and CC slowed the restart after PD. On a 2.35 V rail at ss_0C the reference now takes 6.5 us to settle within 1 % (5.8 us to 3 %), against 5.2 us before and the plan's 6 us.
+- The larger pair and CC slowed the restart after PD. On a 2.35 V rail at ss_0C the reference alone now takes 7.4 us to settle within 1 % (6.9 us to 3 %) with CC at 30 x 30 um, against 5.2 us in the first cut and the plan's 6 us (bandgap testbench, signoff sim at ss_0C). The wake rows of the whole circuit are met with it.
 - Voltage injection alone at the loop break showed a false second unity-gain crossing near 5 MHz and would have reported -98 degrees. `benches/refloop.py` uses both of Middlebrook's injections.
 
 ## Comparator and divider
