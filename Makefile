@@ -147,10 +147,17 @@ clean:
 	rm -rf build/xschem build/xschem_lvs build/seq build/signoff build/crossings build/layout build/core build/lvs build/pex
 
 # PLOTS
-# doc/plot_waves.py needs matplotlib, which CI does not install.
-plots: build
+# The plots need matplotlib, which CI does not install, so they run from a venv of their own.
+PLOT_VENV   := build/plotvenv
+PLOT_PYTHON := $(PLOT_VENV)/bin/python
+
+$(PLOT_VENV)/ready:
+	/usr/bin/python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet numpy matplotlib
+	touch $@
+
+plots: build $(PLOT_VENV)/ready
 	signoff sim $(CONFIG) reg --corner tt_27C
 	signoff sim $(CONFIG) wake --corner tt_27C
-	python3 doc/plot_waves.py reg tt_27C
-	python3 doc/plot_waves.py wake tt_27C
-
+	$(PLOT_PYTHON) doc/plot_waves.py reg tt_27C
+	$(PLOT_PYTHON) doc/plot_waves.py wake tt_27C
