@@ -134,11 +134,18 @@ crossings: build
 check:
 	python3 -m pytest -q tests
 
-# Both configurations run whole, and either failing fails the target.
+# Both configurations run whole, and either failing fails the target. The record written after
+# them names the run for make datasheet, and it is removed first so that an interrupted run leaves none.
 signoff: build
+	rm -f build/signoff/run.txt
+	commit=$$(git rev-parse HEAD); \
+	if [ -z "$$(git status --porcelain --untracked-files=no)" ]; then clean=yes; else clean=no; fi; \
 	status=0; \
 	signoff run signoff/core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
+	mkdir -p build/signoff; \
+	printf 'commit = %s\nclean = %s\ndate = %s\n' "$$commit" "$$clean" "$$(date -u '+%Y-%m-%d %H:%M UTC')" \
+	    > build/signoff/run.txt; \
 	exit $$status
 
 test: check signoff
@@ -156,8 +163,25 @@ $(PLOT_VENV)/ready:
 	$(PLOT_VENV)/bin/pip install --quiet numpy matplotlib
 	touch $@
 
+PLOT_JOBS   ?= 2
+REG_SIM     := signoff sim -j 1 $(CONFIG) reg --corner tt_27C
+WAKE_SIM    := signoff sim -j 1 $(CONFIG) wake --corner tt_27C
+TRIP_SIM    := signoff sim -j $(PLOT_JOBS) $(CONFIG) trip --corner tt_27C,ss_0C,ff_70C --at temp=0,27,70 \
+               --samples 0 --out build/plots/trip
+
 plots: build $(PLOT_VENV)/ready
-	signoff sim $(CONFIG) reg --corner tt_27C
-	signoff sim $(CONFIG) wake --corner tt_27C
-	$(PLOT_PYTHON) doc/plot_waves.py reg tt_27C
-	$(PLOT_PYTHON) doc/plot_waves.py wake tt_27C
+	$(REG_SIM)
+	$(WAKE_SIM)
+	$(TRIP_SIM)
+	$(PLOT_PYTHON) doc/plot_waves.py reg tt_27C --command "$(REG_SIM)"
+	$(PLOT_PYTHON) doc/plot_waves.py wake tt_27C --command "$(WAKE_SIM)"
+	$(PLOT_PYTHON) doc/plot_trip.py build/plots/trip --command "$(TRIP_SIM)"
+
+# DATASHEET
+# SIGNOFF_RUN may point at a copy of a whole run, for example one that CI kept.
+SIGNOFF_RUN ?= build/signoff
+
+.PHONY: datasheet
+
+datasheet:
+	python3 doc/datasheet.py --run $(SIGNOFF_RUN)

@@ -24,56 +24,8 @@ Every transistor is a 5 V g5v0d10v5 device, the reference uses pnp_05v5, the res
 
 ## Results
 
-The table holds the last whole run of `make test`, made by `.ci/run` in a fresh clone of commit 028e4c0 with an empty HOME and a copy of the shared folder beside it, on 2026-12-23 (256 s on 8 cores for the whole script). Both configurations ran. `signoff/core.toml` (the drawn core alone: DRC in the KLayout deck and in Magic's full rules, LVS, extraction, its VREF row and the planted layout fault) ended in SIGNOFF PASS. `signoff/anilimit.toml` ended in SIGNOFF OPEN: every failure is on the pending list, and all three planted faults of the two configurations were caught.
-
-The column "From" says which netlist a figure comes from. "Extracted core" means that the reference, comparator and divider were simulated from the core's Magic extraction (capacitance only), while the level shifters, buffer and switch stayed schematic with estimated wire loads. signoff prints "on the schematic" for these rows, because some cells are still schematic. "Schematic" means a block testbench of one leaf. No figure comes from the real-number model, which is not built yet.
-
-| Row | Limit | Worst | Unit | Where | From | Status |
-|---|---|---|---|---|---|---|
-| Upper trip, rail rising, extracted core | at least 2.75, at most 3.25 | 3.0657 | V | ss_0C | extracted core | met |
-| Hysteresis, extracted core | at least 70, at most 140 | 112.56 | mV | ss_0C | extracted core | met |
-| Upper-trip sigma at the rail, untrimmed | at most 0.025 | 0.010064 | V | tt_27C, sigma of 30 samples | extracted core | met |
-| Upper-trip sigma at the rail, stretch | at most 0.01 | 0.010064 | V | tt_27C, sigma of 30 samples | extracted core | missed (stretch) |
-| Lowest rail after settling, typical | at least 2.7 | 2.9123 | V | tt_27C | extracted core | met |
-| Highest rail after settling, typical | at most 3.35 | 3.1267 | V | tt_27C | extracted core | met |
-| Lowest rail after settling | at least 2.7 | 2.8945 | V | ss_0C | extracted core | met |
-| Highest rail after settling | at most 3.35 | 3.152 | V | ff_70C | extracted core | met |
-| Peak shunt gate voltage during a 0 to 2.6 V rail ramp | at most 0.4 | 0.23047 | V | ss_0C sample 27 | extracted core | met |
-| Reference error at a 2.4 V rail, against its final value | at most 3 | 1.3056 | % | ss_0C sample 3 | extracted core | met |
-| Reference start-up at every corner | at most 3 | 1.1883 | % | ss_0C | extracted core | met |
-| Phase margin of the reference amplifier loop | at least 45 | 68.63 | deg | ff_70C | extracted core | met |
-| Rail back in 2.70 to 3.35 V with correct shunt switching after PD release | at most 50 | 23.158 | us | ss_0C | extracted core | met |
-| Rail current in power-down, rail held at 3.3 V, no load | at most 2e-06 | 2.4191e-08 | A | ss_0C | extracted core | met |
-| Active static power at 3.0 V, rail below trip | at most 250 | 43.612 | uW | tt_27C | extracted core | met |
-| Active static power, stretch | at most 60 | 43.612 | uW | tt_27C | extracted core | met (stretch) |
-| Real-number model against transistors, upper trip | at most 0.015 |  | V |  | model | not measured |
-| Self-checking sequencer bench, failed checks | at most 0 | 0 |  | no corner | Icarus, RTL | met |
-| Icarus reset test, unknown outputs | at most 0 | 0 |  | no corner | Icarus, RTL | met |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 598.58 | ns | slow and fast | OpenROAD, routed | met |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.256 | ns | slow and fast | OpenROAD, routed | met |
-| Routing and antenna violations after the stock flow | at most 0 | 0 |  | slow and fast | OpenROAD, routed | met |
-| Level shifter output after VCCD is lost with Y = 1, rail at the corner's vdd | at most 10 | 3.3108e-07 | % | ss_0C | schematic | met |
-| Level shifter output after VCCD is lost with Y = 1, rail held at 1.5 V | at most 10 | 7.2039e-07 | % | ss_0C | schematic | met |
-| Reference error at the shunt release after PD, against its value in regulation | at most 3 | 1.1706 | % | tt_27C | extracted core | met |
-| Comparator ready (BOK and RV at 90 % of the rail) before the shunt release after PD | at least 0 | 0.2032 | us | ss_0C | extracted core | met |
-| Peak shunt gate voltage during 0 to 2.6 V rail ramps of 35 us and 5 ms | at most 0.4 | 0.24088 | V | ss_0C ramp=35u | extracted core | met |
-| Peak shunt gate voltage during a 5 ms rail ramp, 30 mismatch samples | at most 0.4 | 0.11549 | V | ff_70C ramp=5m sample 1 | extracted core | met |
-| Reference error from the 2.4 V crossing on, 0 to 2.6 V rail ramp of 35 us | at most 3 | 33.662 | % | ss_0C ramp=35u | extracted core | missed |
-| Reference voltage, 1.236 V within 2% | at least 1.2113, at most 1.2607 | 1.2363 | V | ss_0C | schematic | met |
-| Reference supply current with its IBN output | at most 6 | 5.881 | uA | tt_27C | schematic | met |
-| Reference amplifier input offset, sigma | at most 0.75 | 0.42551 | mV | tt_27C, sigma of 30 samples | schematic | met |
-| Comparator delay, rising output, 65 mV/us input ramp | at most 0.3 | 0.2884 | us | tt_27C | schematic | met |
-| Comparator delay, falling output, 65 mV/us input ramp | at most 0.3 | 0.25855 | us | tt_27C | schematic | met |
-| Comparator delay, rising output, 65 mV/us input ramp | at most 0.5 | 0.43216 | us | ss_0C | schematic | met |
-| Comparator delay, falling output, 65 mV/us input ramp | at most 0.5 | 0.28796 | us | ss_0C | schematic | met |
-| Comparator input offset, sigma | at most 1.6 | 1.5365 | mV | tt_27C, sigma of 30 samples | schematic | met |
-| R1/R2 relative sigma | at most 0.001 | 0.00079884 |  | tt_27C, sigma/mean of 30 samples | schematic | met |
-| Shunt switch on-resistance at a 2.7 V gate, with estimated wiring | at most 2 | 1.8095 | ohm | ss_0C | schematic | met |
-| Buffer delay into both switch gates, GATE rising | at most 100 | 2.2535 | ns | ss_0C | schematic | met |
-| Buffer delay into both switch gates, GATE falling | at most 100 | 2.6531 | ns | ss_0C | schematic | met |
-| Level shifter static current, Y at 0 or 1, VCCD on | at most 50 | 17.691 | nA | ff_70C | schematic | met |
-
-The drawn core measures 278.4 x 283.5 um (78,917 um2, `core.area_um2` of the same run); its plot is `doc/core_layout.png`. Rows still open, with their reasons, are in `signoff/pending`. The crossings of the specification's ranges are recorded in `doc/crossings.md` (made by `make crossings` on commit 4b4ca96, before the comparator's tail was widened from 10/4 to 12/4 um for its delay).
+<!-- BEGIN RESULTS: written by make datasheet from the last whole sign-off run -->
+<!-- END RESULTS -->
 
 ## Setting up and running
 
@@ -84,7 +36,7 @@ bash .ci/run                 # install, build from source, unit tests and the wh
 make tb CORNER=ss_0C         # the whole limiter on transistors at one corner (regulation and wake-up)
 ```
 
-The test command that `.ci/run` calls is `make test`: the unit tests, then `signoff run` on each configuration in `signoff/`. `signoff` prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+The test command that `.ci/run` calls is `make test`: the unit tests, then `signoff run` on each configuration in `signoff/`, after which `build/signoff/run.txt` records the commit, whether the tree was clean and the date. `signoff` prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
 Other targets:
 
@@ -97,7 +49,8 @@ Other targets:
 | `make mc SEED=1` | mismatch draw SEED of the trip and start-up testbenches (two samples, the least that `signoff sim` runs) |
 | `make wake` | wake-up at every corner |
 | `make seq` | the sequencer's self-checking testbench (`seq-bench`), its Icarus reset test (`seq-reset`) and its stock OpenROAD flow on sky130hd (`seq-flow`) |
-| `make plots` | the waveform plots in `doc/` (needs matplotlib) |
+| `make plots` | the curves in `doc/`: regulation and wake-up at tt_27C, and the upper trip and hysteresis from 0 to 70 C at every process corner (matplotlib in a venv of its own) |
+| `make datasheet` | `doc/datasheet.md` and the results above from the last whole `make signoff` (`SIGNOFF_RUN=folder` reads a copy of one) |
 | `make crossings` | every block testbench at the crossings of the specification's ranges, start-up ramps, short PD pulses and the trip sigma at the extreme corners, written to `doc/crossings.md` (long, outside CI) |
 
 ## Files
