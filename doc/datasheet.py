@@ -381,12 +381,12 @@ def faults_line(reports):
 def lacking_lines(rows):
     lines = []
     for row in rows:
+        kind = "locked row" if row.locked else "row"
         if row.status == "not in this run":
-            kind = "locked row" if row.locked else "row"
             lines.append(f"- The {kind} {row.name} ({row.about}) is not in this run.")
         elif row.status == "not measured":
             reason = f" signoff reports that {row.note}." if row.note else ""
-            lines.append(f"- The row {row.name} ({row.about}) was not measured in this run.{reason}")
+            lines.append(f"- The {kind} {row.name} ({row.about}) was not measured in this run.{reason}")
     return lines
 
 
@@ -612,7 +612,6 @@ def build(run, sweep, doc):
     picture = layout_picture(doc, record["commit"])
     sweep_text, sweep_found = sweep_section(sweep, doc)
     curves = curves_section(doc)
-    lacking = lacking_lines(rows)
     powerdown = [row for row in rows if group_of(row) == "Power-down"]
 
     fills = {
@@ -620,8 +619,6 @@ def build(run, sweep, doc):
         "corners": corner_definitions(corners),
         "extraction": extraction,
         "characteristics": characteristics(rows, corner_names),
-        "lacking": ("\n".join(["Rows that this run does not give:", ""] + lacking) if lacking
-                    else "This run gives every row of the configuration."),
         "mismatch": mismatch_table([row for row in rows if group_of(row) == "Mismatch"]),
         "powerdown": corner_table(powerdown, corner_names),
         "crossings": crossings_section(doc / "crossings.md", rows, record["commit"]),

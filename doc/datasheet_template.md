@@ -45,8 +45,6 @@ signoff prints "on the schematic" for the extraction rows too, because some leav
 
 {{characteristics}}
 
-{{lacking}}
-
 ## Mismatch
 
 Mismatch runs use fixed seeds. A sigma row gives the spread of its samples, and a row judged on every sample gives its worst one.
