@@ -22,6 +22,8 @@ In regulation the switches open at the lower trip and close at the upper trip, s
 
 At power-up with VCCD absent, both level shifters read 0, so the shunt is not forced and bias is not removed. The reference holds the comparator's bias off while its rail check fails, and the comparator holds CMP low until its bias has been present for a few microseconds and until the rail leaves its second stage enough headroom.
 
+The reference pulls VREF above TAP until its loop closes, so the comparator cannot trip early on a rising rail. A tail boost charges the input pair's tail while the pair carries no current, so the loop closes within a few microseconds of the rail reaching about 2 V. The start-up rows give the error at a 2.4 V rail for 100 us and 35 us ramps.
+
 ## Host rules
 
 - PD must come from the VCCD domain. PD driven high while VCCD is absent gives Y = 1 at its level shifter, so the limiter is powered down although the logic supply is off.
