@@ -161,3 +161,15 @@ plots: build $(PLOT_VENV)/ready
 	signoff sim $(CONFIG) wake --corner tt_27C
 	$(PLOT_PYTHON) doc/plot_waves.py reg tt_27C
 	$(PLOT_PYTHON) doc/plot_waves.py wake tt_27C
+
+# REAL-NUMBER MODEL
+.PHONY: model model-tb
+
+model: corner-arg build
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+model-tb:
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o build/model/anilimit_model_tb.vvp \
+	    model/anilimit_model_tb.sv model/anilimit_model.sv rtl/sequencer.sv
+	vvp -n build/model/anilimit_model_tb.vvp
