@@ -69,6 +69,33 @@ RTL simulation and the gates differ in one case that the host must avoid anyway.
 - The plan's switch of 1200/0.5 um in 80 fingers measured 2.23 ohm at a 2.7 V gate at ss_0C, against 2 ohm. It is now 1350/0.5 um in 90 fingers of 15 um (2.00 ohm, gate capacitance 4.2 pF for both switches).
 - With 100 fingers of 15 um (1500/0.5 um) the switch reads 1.81 ohm at a 2.7 V gate at ss_0C. Hot is the worst case, not slow: at ss and 70 C it reads 2.22 ohm and at ff_70C 2.03 ohm. Regulation at ss with field 1.5 holds at both 0 and 70 C (2.92 to 3.13 V), with the gate near 3 V.
 
+## Real-number model
+
+The model's parameters come from block runs of the extracted core, buffer and switch at each corner. The table holds what `signoff sim signoff/anilimit.toml model --corner C` read on commit 3f610ec. The transistor trip is a run of the trip testbench's sweep.
+
+| Figure | tt_27C | ss_0C | ff_70C | Unit |
+|---|---|---|---|---|
+| model upper trip | 3.0622 | 3.0637 | 3.0548 | V |
+| transistor upper trip | 3.0627 | 3.0657 | 3.0550 | V |
+| model less transistors, upper trip | -0.56 | -2.04 | -0.16 | mV |
+| model less transistors, lower trip | 1.08 | 2.33 | 0.88 | mV |
+| VREF | 1.2371 | 1.2373 | 1.2345 | V |
+| TAP/VDD with CMP low | 0.40441 | 0.40430 | 0.40450 | |
+| TAP/VDD with CMP high | 0.41808 | 0.41831 | 0.41783 | |
+| comparator offset | 0.21 | 0.16 | 0.22 | mV |
+| comparator overdrive on the sweep's ramp | 0.72 | 0.82 | 0.67 | mV |
+| comparator delay, rising and falling, 65 mV/us | 0.82, 0.61 | 0.95, 0.66 | 0.70, 0.55 | us |
+| buffer delay, rising and falling | 2.10, 2.50 | 2.04, 2.52 | 2.21, 2.60 | ns |
+| wake-up time, VREF within 1 % on a 2.35 V rail | 7.65 | 10.89 | 7.69 | us |
+
+**No operating point in the held-rail runs (model, tt_27C).** A measure of `par('v(xcore.tap) / v(vdd)')` makes ngspice add a behavioural source, which divides by zero at t = 0, where the rail starts. Gmin and source stepping failed, and the transient fallback either stopped with "timestep too small" or ran for more than ten minutes. TAP and VDD are now averaged separately and divided in the script.
+
+**Model upper trip 1.8 mV high (model, tt_27C).** The comparator's switching points were first taken against VREF at the same instant. The input pair kicks VREF by about 0.6 mV as it switches, down at the rising point and up at the falling one, while the model's VREF is constant. The points are now taken against VREF settled before the ramp, and the ramp's travel during the model's own delay is taken off them, so the model's comparator switches where the transistors did. The difference fell to -0.56 mV.
+
+**Comparator delay on the extracted core (model, all corners).** The block run reads a rising delay of 0.82 us at tt_27C for a 65 mV/us input, against 0.288 us from the comparator testbench, which simulates the schematic. The extraction puts about 50 fF of wiring on each of O1, PG and O2, which is the likely cause, but no run has confirmed it. The delay rows judge the schematic, so none of them fails. Not mended yet.
+
+**Reference restart on the extracted core (model, ss_0C).** With the rail held at 2.35 V, VREF is within 1 % of its final value 10.9 us after PD falls, against the 6 us of the plan and the 8 to 9 cycles of the hold. The wake rows, which take 3 % at the release in the whole circuit, are met. The model keeps CMP low until its wake-up time has passed.
+
 ## Testbench traps
 
 - `.meas ... at=` another measure's name fails in ngspice; `find ... when` is used instead.
@@ -76,6 +103,7 @@ RTL simulation and the gates differ in one case that the host must avoid anyway.
 - The first cut of each schematic was placed by a short script; the schematics are edited as the sources from now on.
 - Once the core is simulated from its extraction, an inner net of a leaf is named `xcomparator_bok`, not `xcomparator.bok`, so the wake testbench probes the extracted names and runs only on the drawn core.
 - A command testbench must read the configured netlist. The reference loop is therefore broken inside the extracted core, at the gates that GA drives (where RLOOP sits in the schematic), and not in the reference's own schematic.
+- In batch mode a deck with both a `.tran` line and `run` in its `.control` section simulates twice and prints every measure twice. The model's held-rail decks give their analysis in `.control` alone.
 
 ## Core layout
 
