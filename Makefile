@@ -185,3 +185,15 @@ SIGNOFF_RUN ?= build/signoff
 
 datasheet:
 	python3 doc/datasheet.py --run $(SIGNOFF_RUN)
+
+# REAL-NUMBER MODEL
+.PHONY: model model-tb
+
+model: corner-arg build
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+model-tb:
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o build/model/anilimit_model_tb.vvp \
+	    model/anilimit_model_tb.sv model/anilimit_model.sv rtl/sequencer.sv
+	vvp -n build/model/anilimit_model_tb.vvp
