@@ -7,6 +7,8 @@ source [file join [file dirname [info script]] draw.tcl]
 # MR2 is placed between MI2 and MI3.
 # MBP and MRN stand in the PMOS rows, which have room, so the NMOS rows set
 # no width.
+# MN2, M8 and MC2 stand in the p row with M5, M7 and MC, so O2 stays in one
+# channel. Its wiring is a Miller load of the second stage and set the delay.
 set devices {
     MB   nfet 8    4   1 n  IBN  IBN  VSS  VSS
     MT   nfet 12   4   1 n  TAIL IBN  VSS  VSS
@@ -17,8 +19,8 @@ set devices {
     MS3  nfet 2    10  1 m  PG   IBN  VSS  VSS
     MS4  nfet 2    10  1 m  O1   IBN  VSS  VSS
     MK   nfet 1    0.5 1 m  VDD  PG   O1   VSS
-    MN2  nfet 3.2  4   1 m  O2   IBN  VSS  VSS
-    M8   nfet 0.42 0.5 1 m  CMP  O2   VSS  VSS
+    MN2  nfet 3.2  4   1 p  O2   IBN  VSS  VSS
+    M8   nfet 0.42 0.5 1 p  CMP  O2   VSS  VSS
     MD   nfet 8    4   1 m  NB   IBN  VSS  VSS
     MI1  nfet 0.5  0.5 1 m  BOK  NB   VSS  VSS
     MR1  nfet 2    10  1 m  NR   IBN  VSS  VSS
@@ -32,7 +34,7 @@ set devices {
     MU1  pfet 0.42 20  1 u  NU   IBN  VDD  VDD
     MU2  pfet 0.42 20  1 u  NV   IBN  NU   VDD
     MU3  pfet 0.42 20  1 u  NW   IBN  NV   VDD
-    MC2  pfet 0.42 0.5 1 u  O2   RV   VDD  VDD
+    MC2  pfet 0.42 0.5 1 p  O2   RV   VDD  VDD
     MU4  pfet 0.42 20  1 v  NB   IBN  NW   VDD
     MI2  pfet 2    10  1 v  BOK  NR   VDD  VDD
     MR2  pfet 2    10  1 v  NR   NR   VDD  VDD

@@ -114,4 +114,4 @@ The model's parameters come from block runs of the extracted core, buffer and sw
 - Magic names an extracted poly resistor by its width variant (`res_high_po_1p41`) and xschem by its W, so `make lvs` rewrites the extracted name before the match.
 - The three layout scripts write the same generated device cells into `build/layout`, so the layout must be built without `make -j`.
 - A device that abuts fingers of one mirror unit extracts as one wide device, which the kit bins differently from the 2/2 unit. Every unit of MP5, MP7, MP8 and MP9 is a separate device cell, and the extracted netlist shows 22 devices of W = 2.
-
+- The model's parameter runs showed the comparator 0.82 us slow at tt_27C on the extracted core (0.29 us on its schematic). Removing the wiring capacitance of O1, PG and O2 in the extracted netlist brought it back to 0.32 us, so the row router's long tracks are the cause, O2's most of all because M5 sees it as a Miller load. Placing MN2, M8 and MC2 in the p row keeps O2 in one channel (59 to 35 fF) and gives 0.72 us. Wider track spacing (0.76 us) and also moving the first stage's sinks into that row (0.80 us) did not help enough. The budget is still missed on the extracted core.
