@@ -24,8 +24,8 @@ no requirement was eased.
      - pd sets busy asynchronously and holds the count clear while pd or its
        synchronised copy is high. pd wins over RST_N. The host must not assert RST_N
        during the hold (datasheet).
-     - seq testbench (all four sequences). Wake crossing with a 0.5 us PD at ss,
-       field 1.5 (not run yet).
+     - seq testbench (all four sequences). Wake crossings with 0.5, 2 and 6 us PD pulses
+       at ss, field 1.5 (doc/crossings.md).
    * - R2
      - In power-down the reference start-up either restarts the core (9 uA) or fights
        the clamp, and a divider opened at its foot still leaks 0.4 uA through R1 and R3
@@ -181,3 +181,46 @@ the circuit or the testbenches, and each has a row or a run that covers it.
      - One attempt: the amplifier's input pair doubled to 720/3.6 um, offset sigma 0.57 to 0.43 mV.
      - trip_sigma_stretch.
 
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core was read again against its extraction, the fast start-up ramps and the
+real-number model's parameter runs. Rows or runs cover each finding, and what stays open is in
+signoff/pending with its attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F8
+     - On a 35 us rail ramp VREF was 22 % (tt_27C) to 34 % (ss_0C) high at the 2.4 V crossing.
+       MP5 alone took about 10 us to charge the 6 pF on the input pair's tail, so the loop
+       stayed open until the ramp ended.
+     - serious
+     - A tail boost (MN33 senses D1, MP38 charges TAIL) closes the loop within a few
+       microseconds: 1.0 % at tt_27C and ff_70C. At ss_0C it reads 5.2 %, because the loop can
+       close only above a 2.0 V rail, and three recorded attempts did not reach 3 %.
+     - startup_vref_fast_ramp (out of reach at ss_0C, with its attempts). The locked start-up
+       rows with 30 samples at ss_0C.
+   * - F9
+     - The comparator's delay on the extracted core read 0.82 us at tt_27C against its 0.3 us
+       budget (0.29 us on its schematic). The row router's long tracks put 50 to 60 fF on O1,
+       PG and O2, and O2 loads the second stage as a Miller capacitance.
+     - moderate
+     - O2's devices in one row: 0.72 us at tt_27C and 0.83 us at ss_0C. Regulation is met at
+       every corner with the slower comparator. The budget stays open after three attempts.
+     - The model testbench's comparator_delay_rise_us at every corner. comparator-delay-extracted
+       in signoff/pending.
+   * - F10
+     - No planted circuit fault moved a figure that the model carries, and the divider's trips
+       had no row of their own.
+     - moderate
+     - Rows on the divider's trips at a 1.236 V threshold (3.057 V within 20 mV up, hysteresis
+       85 to 115 mV) at every corner, and the planted fault of an R1 string one unit short
+       (2.978 V up).
+     - divider_upper_trip, divider_hysteresis. Fault divider_r1_unit_short.
