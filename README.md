@@ -99,6 +99,8 @@ Other targets:
 | `make tb CORNER=tt_27C` | the whole limiter on transistors at one corner (reg and wake), with the extracted core |
 | `make mc SEED=1` | mismatch draw SEED of the trip and start-up testbenches (two samples, the least that `signoff sim` runs) |
 | `make wake` | wake-up at every corner |
+| `make model CORNER=tt_27C` | the real-number model's parameter runs on the extracted core, the model's trip sweep in Icarus and the transistors' own trip at one corner (the `model` testbench) |
+| `make model-tb` | the model's self-checking Icarus testbench (trips, hysteresis, hold and wake-up against its parameters, unknown outputs) |
 | `make seq` | the sequencer's self-checking testbench (`seq-bench`), its Icarus reset test (`seq-reset`) and its stock OpenROAD flow on sky130hd (`seq-flow`) |
 | `make plots` | the curves in `doc/`: regulation and wake-up at tt_27C, and the upper trip and hysteresis from 0 to 70 C at every process corner (matplotlib in a venv of its own) |
 | `make datasheet` | `doc/datasheet.md` and the results above from the last whole `make signoff` (`SIGNOFF_RUN=folder` reads a copy of one) |
@@ -112,6 +114,7 @@ Other targets:
 | `spice/` | `core.spice` (reference, comparator, divider) and `anilimit.spice` (top level) |
 | `layout/` | Magic Tcl that draws the core (`core.tcl`) from the reference, comparator and divider cells, the Netgen setup and the plot script |
 | `rtl/` | `sequencer.sv` |
+| `model/` | `anilimit_model.sv` (the real-number model), its self-checking testbench and `extract.py` (its parameter extraction, the `model` testbench) |
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints and script |
 | `benches/` | ngspice testbenches, the shared pickup-coil model, the sequencer's testbenches and the reference loop measurement |
 | `signoff/` | `anilimit.toml` (every locked row, kind models), `core.toml` (the drawn core, kind analog), the locked limits and the pending list |
