@@ -682,133 +682,3 @@ C {lab_pin.sym} 1120 1860 0 1 {name=l154 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1080 1890 0 0 {name=l155 sig_type=std_logic lab=PDH}
 C {lab_pin.sym} 1120 1920 0 1 {name=l156 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 1890 0 1 {name=l157 sig_type=std_logic lab=VSS}
-T {TAIL BOOST} 0 2080 0 0 0.5 0.5 {}
-T {TAIL carries the gate and well capacitance of MP1 and MP2 (about 6 pF), which MP5 alone charges in about
-10 us. K is high while the core runs and D1 carries no pair current, and MP38 then charges TAIL. Without it
-VREF was 22 to 34 % high at a 2.4 V rail on a 35 us rail ramp.} 0 2120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2240 0 0 {name=MP32
-W=0.42
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X}
-T {0.42/4, about 30 nA from the mirror} 40 2285 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 2210 0 1 {name=l158 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 2240 0 0 {name=l159 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 20 2270 0 1 {name=l160 sig_type=std_logic lab=K}
-C {lab_pin.sym} 20 2240 0 1 {name=l161 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 2240 0 0 {name=MN33
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X}
-T {0.42/1, holds K low once D1 carries} 260 2285 0 0 0.15 0.15 {}
-C {lab_pin.sym} 240 2210 0 1 {name=l162 sig_type=std_logic lab=K}
-C {lab_pin.sym} 200 2240 0 0 {name=l163 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 240 2270 0 1 {name=l164 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 2240 0 1 {name=l165 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 2240 0 0 {name=MN34
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X}
-T {grounds K in power-down} 480 2285 0 0 0.15 0.15 {}
-C {lab_pin.sym} 460 2210 0 1 {name=l166 sig_type=std_logic lab=K}
-C {lab_pin.sym} 420 2240 0 0 {name=l167 sig_type=std_logic lab=PDH}
-C {lab_pin.sym} 460 2270 0 1 {name=l168 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 2240 0 1 {name=l169 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 2240 0 0 {name=MN35
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X}
-T {inverter of K} 700 2285 0 0 0.15 0.15 {}
-C {lab_pin.sym} 680 2210 0 1 {name=l170 sig_type=std_logic lab=KB}
-C {lab_pin.sym} 640 2240 0 0 {name=l171 sig_type=std_logic lab=K}
-C {lab_pin.sym} 680 2270 0 1 {name=l172 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 680 2240 0 1 {name=l173 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 2240 0 0 {name=MP36
-W=0.42
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X}
-T {0.42/4, releases MP38 within about 1 us} 920 2285 0 0 0.15 0.15 {}
-C {lab_pin.sym} 900 2210 0 1 {name=l174 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 2240 0 0 {name=l175 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 900 2270 0 1 {name=l176 sig_type=std_logic lab=KB}
-C {lab_pin.sym} 900 2240 0 1 {name=l177 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 2240 0 0 {name=MP37
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X}
-T {holds KB high in power-down} 1140 2285 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1120 2210 0 1 {name=l178 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1080 2240 0 0 {name=l179 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 1120 2270 0 1 {name=l180 sig_type=std_logic lab=KB}
-C {lab_pin.sym} 1120 2240 0 1 {name=l181 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 2240 0 0 {name=MP38
-W=4
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X}
-T {4/1, charges TAIL while K is high} 1360 2285 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1340 2210 0 1 {name=l182 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1300 2240 0 0 {name=l183 sig_type=std_logic lab=KB}
-C {lab_pin.sym} 1340 2270 0 1 {name=l184 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1340 2240 0 1 {name=l185 sig_type=std_logic lab=VDD}

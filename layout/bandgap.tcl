@@ -33,13 +33,6 @@ set mos_table {
     MN16 nfet 0.42 1   1 1 S    PDH  VSS
     MN18 nfet 0.42 1   1 1 X    PDH  VSS
     MN19 nfet 0.42 1   1 1 D1   PDH  VSS
-    MP32 pfet 0.42 4   1 1 K    GA   VDD
-    MN33 nfet 0.42 1   1 1 K    D1   VSS
-    MN34 nfet 0.42 1   1 1 K    PDH  VSS
-    MN35 nfet 0.42 1   1 1 KB   K    VSS
-    MP36 pfet 0.42 4   1 1 KB   GA   VDD
-    MP37 pfet 0.42 1   1 1 KB   PDB  VDD
-    MP38 pfet 4    1   1 1 TAIL KB   VDD
 }
 
 # A resistor row is: name w l segments start end. The chain starts at the
@@ -63,8 +56,8 @@ set res_blocks {{{RA RB}} {RC} {{R3 R4} R6}}
 set pair_row   {MP1 MP2}
 set pair_order {MP1 0 MP2 0 MP2 1 MP1 1}   ;# common centroid
 set mirror_row {MP7 MP5 MP8 MP9}
-set small_pmos_row {MP27 MP29 MP25 MP15 MP20 MP17 MP11 MP12 MP13 MP10 MP26 MP37 MP36 MP32 MP38}
-set nmos_row {MN24 MN3 MN4 MN6 MN14 MN28 MN29 MN30 MN31 MN25 MN21 MN16 MN18 MN19 MN33 MN34 MN35}
+set small_pmos_row {MP27 MP29 MP25 MP15 MP20 MP17 MP11 MP12 MP13 MP10 MP26}
+set nmos_row {MN24 MN3 MN4 MN6 MN14 MN28 MN29 MN30 MN31 MN25 MN21 MN16 MN18 MN19}
 set ports {VDD VSS PDH VREF IBN}
 
 # SETUP
