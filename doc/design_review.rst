@@ -202,11 +202,12 @@ signoff/pending with its attempts.
        MP5 alone took about 10 us to charge the 6 pF on the input pair's tail, so the loop
        stayed open until the ramp ended.
      - serious
-     - A tail boost (MN33 senses D1, MP38 charges TAIL) closes the loop within a few
-       microseconds: 1.0 % at tt_27C and ff_70C. At ss_0C it reads 5.2 %, because the loop can
-       close only above a 2.0 V rail, and three recorded attempts did not reach 3 %.
-     - startup_vref_fast_ramp (out of reach at ss_0C, with its attempts). The locked start-up
-       rows with 30 samples at ss_0C.
+     - A tail boost (MN33 sensed D1, MP38 charged TAIL) met the row at tt_27C and ff_70C and
+       read 5.2 % at ss_0C, but VREF then undershot TAP after a fast ramp to 3.0 V and the shunt
+       latched on inside the hysteresis band. It was removed, and the row stays open after three
+       recorded attempts.
+     - startup_vref_fast_ramp (out of reach, with its attempts). The power testbench at the
+       crossings (doc/crossings.md), which found the latch.
    * - F9
      - The comparator's delay on the extracted core read 0.82 us at tt_27C against its 0.3 us
        budget (0.29 us on its schematic). The row router's long tracks put 50 to 60 fF on O1,

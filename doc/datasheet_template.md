@@ -22,7 +22,7 @@ In regulation the switches open at the lower trip and close at the upper trip, s
 
 At power-up with VCCD absent, both level shifters read 0, so the shunt is not forced and bias is not removed. The reference holds the comparator's bias off while its rail check fails, and the comparator holds CMP low until its bias has been present for a few microseconds and until the rail leaves its second stage enough headroom.
 
-The reference pulls VREF above TAP until its loop closes, so the comparator cannot trip early on a rising rail. A tail boost charges the input pair's tail while the pair carries no current, so the loop closes within a few microseconds of the rail reaching about 2 V. The start-up rows give the error at a 2.4 V rail for 100 us and 35 us ramps.
+The reference pulls VREF above TAP until its loop closes, so the comparator cannot trip early on a rising rail. On the fastest ramps the reference is therefore still settling from above when the rail passes 2.4 V (the start-up rows give the error for 100 us and 35 us ramps).
 
 ## Host rules
 

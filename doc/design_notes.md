@@ -53,9 +53,9 @@ RTL simulation and the gates differ in one case that the host must avoid anyway.
 - The amplifier's offset comes mostly from its input pair with the kit's mismatch coefficients (about 0.47 of 0.57 mV). A load mirror of four times the area left the offset at 0.566 mV and slowed the wake-up from 4.5 to 16.7 us, so it was not kept. MP1 and MP2 went from 360/3.6 to 720/3.6 um, and the offset sigma fell to 0.43 mV (30 samples, tt_27C).
 - The larger pair and CC slowed the restart after PD. On a 2.35 V rail at ss_0C the reference alone now takes 7.4 us to settle within 1 % (6.9 us to 3 %) with CC at 30 x 30 um, against 5.2 us in the first cut and the plan's 6 us (bandgap testbench, signoff sim at ss_0C). The wake rows of the whole circuit are met with it.
 - Voltage injection alone at the loop break showed a false second unity-gain crossing near 5 MHz and would have reported -98 degrees. `benches/refloop.py` uses both of Middlebrook's injections.
-- On a 35 us rail ramp VREF sat 22 % (tt_27C) to 34 % (ss_0C) high at the 2.4 V crossing. TAIL carries the gate and well capacitance of the 720/3.6 pair, about 6 pF, and MP5's 0.5 uA took about 10 us to charge it, so the pair stayed off and the second stage held VREF near 1.5 V until the ramp ended. A tail boost now senses the missing pair current at D1 (MN33 against MP32) and turns on MP38 (4/1) into TAIL through an inverter (MN35, MP36). MN34 and MP37 keep it off in power-down.
-- The first drawn boost had 0.42/20 pull-ups on K and KB. Its wiring slowed KB so much that MP38 stayed on about 3 us too long, drove TAIL to the rail and pushed VREF to 2.1 V, worse than no boost (25 % at ss_0C). With 0.42/4 pull-ups and a 0.42/1 sense device the boost releases within about 1 us, and the error at the 2.4 V crossing is 1.0 % at tt_27C and ff_70C and 5.2 % at ss_0C (extracted core, signoff sim startup at ramp=35u). The sense branch draws about 30 nA, and the reference draws 5.93 uA at tt_27C.
-- At ss_0C the loop can close only once the rail passes about 2.0 V, since TAIL needs a VBE and a pair VSG (about 1.7 V) plus MP5's headroom. A 35 us ramp leaves about 5 us from there to the 2.4 V crossing, and VREF is still recovering from its undershoot then. Netlist trials with stronger boosts reached 3.1 % (4/1 with 0.42/20 pull-ups, before wiring) but not 3 %.
+- On a 35 us rail ramp VREF sits 21 % (tt_27C) to 34 % (ss_0C) high at the 2.4 V crossing. TAIL carries the gate and well capacitance of the 720/3.6 pair, about 6 pF, and MP5's 0.5 uA takes about 10 us to charge it, so the pair stays off and the second stage holds VREF near 1.5 V until the ramp ends.
+- A tail boost was tried: MN33 sensed the missing pair current at D1 against a pull-up MP32, and MP38 (4/1) charged TAIL through an inverter. With 0.42/20 pull-ups its wiring slowed the release so much that MP38 drove TAIL to the rail (25 % at ss_0C). With 0.42/4 pull-ups it read 1.0 % at tt_27C and ff_70C and 5.2 % at ss_0C, where the loop can close only above a 2.0 V rail.
+- The boost was removed again. With the loop closed early, VREF undershot to 1.17 V just after a 20 us ramp to 3.0 V, below TAP (1.21 V), so the comparator tripped inside the hysteresis band and held the shunt on at the held 3.0 V rail of the power testbench at every corner (the crossing runs found it). Pulling VREF high until the ramp ends is what keeps the comparator from tripping early, so the fast-ramp row stays open.
 
 ## Comparator and divider
 
