@@ -161,3 +161,11 @@ plots: build $(PLOT_VENV)/ready
 	signoff sim $(CONFIG) wake --corner tt_27C
 	$(PLOT_PYTHON) doc/plot_waves.py reg tt_27C
 	$(PLOT_PYTHON) doc/plot_waves.py wake tt_27C
+
+# CARRIER SWEEP
+# Long and outside CI: the whole limiter with the coil retuned from 40 to 600 kHz at every corner,
+# recorded with its plot in doc/sweep_line.md.
+.PHONY: sweep-line
+
+sweep-line: build $(PLOT_VENV)/ready
+	$(PLOT_PYTHON) doc/sweep_line.py
