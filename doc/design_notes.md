@@ -32,6 +32,8 @@ These notes keep each design failure met while the limiter was brought up, with 
 
 **Comparator rising delay 0.301 us against 0.3 us (whole run, tt_27C).** The comparator testbench takes VREF from the reference, and with CC at 30 x 30 um the reference recovers more slowly from the pair's kick when the comparator switches. MT went from 10/4 to 12/4 um (tail 1.25 to 1.5 uA), and the rising delay reads 0.288 us (the offset sigma 1.54 mV, 30 samples). doc/crossings.md was recorded before this change.
 
+**Rail below 2.70 V at low carriers (carrier sweep, commit e7eb5f7).** With the coil retuned and field 1.0 set again at each carrier, the rail fell to 2.435 V at 40 kHz and 2.551 V at 70 kHz at tt_27C, and to 2.556 V at 100 kHz at ss_0C. The bridge charges the rail in packets every half carrier period, and between them the 20 mA load takes 250 mV from the 1 uF rail at 40 kHz. The rail fell about 500 mV below the lower trip there, so it went about a whole carrier period without charge after each shunt. At ss_0C the low field adds to this. The drive at which the bridge starts to conduct grows as the carrier falls, so field 0.7 gives only 23.7 mA into 3.0 V at 100 kHz (30.1 mA at 600 kHz), and at 40 kHz the rail never reaches the upper trip. At 40 kHz ff_70C also overshoots to 3.369 V. Nothing was changed, because the specification's coil runs at 600 kHz, where every corner keeps at least 194 mV to either limit. Holding the band down to 40 kHz would need a larger rail capacitor, since the droop scales with the carrier period. The points are recorded in doc/sweep_line.md.
+
 ## Sequencer
 
 **A PD pulse that holds no clock edge got a hold two cycles short.** The synchroniser never saw such a pulse, so counting began on the first edge after it and busy cleared on the 7th edge. pd now sets both synchroniser stages asynchronously, so every pulse leaves the same state behind. The self-checking testbench drives such a pulse, and the planted fault `sequencer_sync_not_set` removes the set and is caught by it.
