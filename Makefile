@@ -197,3 +197,11 @@ model-tb:
 	iverilog -g2012 -Wall -Wno-timescale -o build/model/anilimit_model_tb.vvp \
 	    model/anilimit_model_tb.sv model/anilimit_model.sv rtl/sequencer.sv
 	vvp -n build/model/anilimit_model_tb.vvp
+
+# CARRIER SWEEP
+# Long and outside CI: the whole limiter with the coil retuned from 40 to 600 kHz at every corner,
+# recorded with its plot in doc/sweep_line.md.
+.PHONY: sweep-line
+
+sweep-line: build $(PLOT_VENV)/ready
+	$(PLOT_PYTHON) doc/sweep_line.py
