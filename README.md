@@ -104,6 +104,7 @@ Other targets:
 | `make seq` | the sequencer's self-checking testbench (`seq-bench`), its Icarus reset test (`seq-reset`) and its stock OpenROAD flow on sky130hd (`seq-flow`) |
 | `make plots` | the curves in `doc/`: regulation and wake-up at tt_27C, and the upper trip and hysteresis from 0 to 70 C at every process corner (matplotlib in a venv of its own) |
 | `make datasheet` | `doc/datasheet.md` and the results above from the last whole `make signoff` (`SIGNOFF_RUN=folder` reads a copy of one) |
+| `make sweep-line` | the whole limiter with the testbench coil retuned at carriers from 40 to 600 kHz at every corner, field 1.0 set again at each carrier, written to `doc/sweep_line.md` with `doc/sweep_line.png` (long, outside CI) |
 | `make crossings` | every block testbench at the crossings of the specification's ranges, start-up ramps, short PD pulses and the trip sigma at the extreme corners, written to `doc/crossings.md` (long, outside CI) |
 
 ## Files
