@@ -225,3 +225,21 @@ signoff/pending with its attempts.
        85 to 115 mV) at every corner, and the planted fault of an R1 string one unit short
        (2.978 V up).
      - divider_upper_trip, divider_hysteresis. Fault divider_r1_unit_short.
+   * - F11
+     - After a 0.5 us PD at ss_0C with field 1.5 the reference restarts from a partly discharged
+       state, overshoots and dips 3.05 % low at a release after 8.01 cycles, against 3 %. One
+       phase reads 1000 in the wake testbench, because the comparator keeps the shunt on with the
+       rail above the lower trip, which is its normal shunt.
+     - moderate
+     - None kept. A weaker start-up injector removes the dip but delays the comparator's readiness
+       after the 20 us PD at ss_0C past the release. The rail stays within 2.67 to 3.19 V after
+       every pulse.
+     - PD sweep at ss, field 1.5 (doc/crossings.md). crossing-wake-short-pd in signoff/pending.
+   * - F12
+     - Budgets written for one corner read over them at the crossings: reference current 7.59 uA
+       at ff_70C with a 2.7 V rail (6 uA at tt_27C), switch 1.81 ohm budget at ss_0C reads 2.03 ohm
+       at ff_70C, comparator offset sigma 1.61 mV at ff_70C with high passives (1.6 mV at tt_27C).
+     - minor
+     - No change. The specification sets no limit at those conditions, and regulation, start-up
+       and wake-up hold at every crossing.
+     - doc/crossings.md, which names each such bar as written for another corner.

@@ -58,7 +58,7 @@ RTL simulation and the gates differ in one case that the host must avoid anyway.
 - On a 35 us rail ramp VREF sits 21 % (tt_27C) to 34 % (ss_0C) high at the 2.4 V crossing. TAIL carries the gate and well capacitance of the 720/3.6 pair, about 6 pF, and MP5's 0.5 uA takes about 10 us to charge it, so the pair stays off and the second stage holds VREF near 1.5 V until the ramp ends.
 - A tail boost was tried: MN33 sensed the missing pair current at D1 against a pull-up MP32, and MP38 (4/1) charged TAIL through an inverter. With 0.42/20 pull-ups its wiring slowed the release so much that MP38 drove TAIL to the rail (25 % at ss_0C). With 0.42/4 pull-ups it read 1.0 % at tt_27C and ff_70C and 5.2 % at ss_0C, where the loop can close only above a 2.0 V rail.
 - The boost was removed again. With the loop closed early, VREF undershot to 1.17 V just after a 20 us ramp to 3.0 V, below TAP (1.21 V), so the comparator tripped inside the hysteresis band and held the shunt on at the held 3.0 V rail of the power testbench at every corner (the crossing runs found it). Pulling VREF high until the ramp ends is what keeps the comparator from tripping early, so the fast-ramp row stays open.
-- After a PD pulse of 0.5 us at ss_0C with field 1.5 the start-up injector MP15 restarts the reference from a partly discharged state, VREF overshoots to about 2.1 V and then dips 3 to 4 % low at the shunt release. A weaker injector (0.42/8) cut that dip to 0.8 % and the 35 us ramp error at tt_27C from 21 % to 10 %, but the restart after the 20 us PD got slower and the comparator was ready 1.7 us after the release at ss_0C, against wake_comparator_ready. MP15 stays 0.42/4 (netlist trials on the extracted core).
+- After a PD pulse of 0.5 us at ss_0C with field 1.5 the start-up injector MP15 restarts the reference from a partly discharged state, VREF overshoots to about 2.1 V and then dips 3 to 4 % low at the shunt release. A weaker injector (0.42/8) cut that dip to 0.8 % and the 35 us ramp error at tt_27C from 21 % to 10 %, but the restart after the 20 us PD got slower and the comparator was ready 1.7 us after the release at ss_0C, against wake_comparator_ready. A 0.42/6 injector, tried while the tail boost was in, gave 2.2 % after the short pulse but 8 % on the 35 us ramp at tt_27C. MP15 stays 0.42/4 (netlist trials on the extracted core).
 
 ## Comparator and divider
 
