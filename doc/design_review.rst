@@ -237,8 +237,8 @@ signoff/pending with its attempts.
      - PD sweep at ss, field 1.5 (doc/crossings.md). crossing-wake-short-pd in signoff/pending.
    * - F12
      - Budgets written for one corner read over them at the crossings: reference current 7.59 uA
-       at ff_70C with a 2.7 V rail (6 uA at tt_27C), switch 1.81 ohm budget at ss_0C reads 2.03 ohm
-       at ff_70C, comparator offset sigma 1.61 mV at ff_70C with high passives (1.6 mV at tt_27C).
+       at ff_70C with a 2.7 V rail (6 uA at tt_27C), switch on-resistance 2.03 ohm
+       at ff_70C (2 ohm at ss_0C), comparator offset sigma 1.61 mV at ff_70C with high passives (1.6 mV at tt_27C).
      - minor
      - No change. The specification sets no limit at those conditions, and regulation, start-up
        and wake-up hold at every crossing.
