@@ -480,7 +480,11 @@ def sweep_section(path, doc):
         picture = "![Ripple against carrier](sweep_line.png)\n\n"
     caption = (f"Made by `make sweep-line` on commit {commit.group(1)}. The record, with the source of each "
                f"point and its failures, is [sweep_line.md](sweep_line.md).")
-    return f"{picture}{caption}\n\n{tables[0].strip()}", True
+    # The regulation table is the one with a status column; the drive table comes first.
+    results = [t for t in tables if "| Status |" in t.split("\n")[0]] or tables[-1:]
+    findings = re.search(r"^## Findings\n\n((?:- .*\n?)+)", text, re.M)
+    tail = f"\n\n{findings.group(1).strip()}" if findings else ""
+    return f"{picture}{caption}\n\n{results[0].strip()}{tail}", True
 
 
 def curves_section(doc):
