@@ -215,8 +215,8 @@ signoff/pending with its attempts.
      - moderate
      - O2's devices in one row: 0.72 us at tt_27C and 0.83 us at ss_0C. Regulation is met at
        every corner with the slower comparator. The budget stays open after three attempts.
-     - The model testbench's comparator_delay_rise_us at every corner. comparator-delay-extracted
-       in signoff/pending.
+     - comparator_delay_rise_us of the model bench at every corner. comparator-delay-extracted in
+       signoff/pending.
    * - F10
      - No planted circuit fault moved a figure that the model carries, and the divider's trips
        had no row of their own.

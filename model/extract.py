@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+TRIP_BENCH = ROOT / "benches/trip.sp"
 MODEL_SOURCES = [ROOT / "model/anilimit_model_tb.sv", ROOT / "model/anilimit_model.sv", ROOT / "rtl/sequencer.sv"]
 TESTBENCH = "anilimit_model_tb"
 
@@ -84,6 +85,13 @@ def open_input(netlist):
 
 
 # DECKS
+def held_rail(volts):
+    """The rail ramped to a held level through 1 ohm onto 1 uF, as in the trip testbench."""
+    return f"""vrail rail_source 0 pwl(0 0 20u {volts})
+rrail rail_source vdd 1
+crail vdd 0 1u"""
+
+
 # The buffer and switch on CMP, as in the trip testbench
 SHUNT = """xbuffer vdd 0 cmp 0 gate buffer
 xswitch la lb gate 0 switch
@@ -102,9 +110,7 @@ rpd pd_source pd 1k""" if restart else "vpd pd 0 0"
 .include "{netlist}"
 
 * RAIL AND PD
-vrail rail_source 0 pwl(0 0 20u {volts})
-rrail rail_source vdd 1
-crail vdd 0 1u
+{held_rail(volts)}
 {pd}
 
 * DEVICE UNDER TEST
@@ -139,9 +145,7 @@ def comparator_deck(header, netlist, title, wave, stop, step, measures, extra=""
 .include "{netlist}"
 
 * RAIL
-vrail rail_source 0 pwl(0 0 20u {RAIL_COMPARATOR_V})
-rrail rail_source vdd 1
-crail vdd 0 1u
+{held_rail(RAIL_COMPARATOR_V)}
 
 * INPUT
 * INP is driven through the divider's own source resistance.
@@ -206,26 +210,14 @@ def slow_deck(header, netlist, centre, rising, falling):
 
 
 def trip_deck(header, netlist):
-    return f"""trip: core, buffer and switch on transistors, rail swept through both trips
-.include "{header}"
-.include "{netlist}"
-
-* RAIL
-vrail rail_source 0 pwl(0 0 20u 2.6 70u 2.6 870u 3.4 1670u 2.6)
-rrail rail_source vdd 1
-crail vdd 0 1u
-
-* DEVICE UNDER TEST
-xcore vdd 0 0 cmp core
-{SHUNT}
-
-.save v(vdd) v(cmp)
-.tran 0.2u 1670u 0 1u
-
-.meas tran upper_v find v(vdd) when v(cmp)=1.5 rise=1 from=70u
-.meas tran lower_v find v(vdd) when v(cmp)=1.5 fall=1 from=870u
-.end
-"""
+    """The trip testbench itself, with the configured models and cells in place of its own include,
+    so that the transistors' trip is the one that the trip row judges."""
+    lines = TRIP_BENCH.read_text().split("\n")
+    includes = [n for n, line in enumerate(lines) if re.match(r"(?i)\s*\.include\b", line)]
+    if not includes:
+        raise ExtractError(f"{TRIP_BENCH} includes no cells")
+    body = [line for n, line in enumerate(lines[1:], 1) if n not in includes]
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body])
 
 
 # RUNS

@@ -28,11 +28,11 @@ These notes keep each design failure met while the limiter was brought up, with 
 
 **GATE followed a 0.8 V rail in 2 of 30 mismatch samples (crossing runs, startup, 1 ms and 5 ms ramps, ff_70C).** The nominal run passed. With VCCD absent the sense stack cannot pull VCCDOFF up below about 0.8 V, so the latch of the FORCE level shifter was left to its power-up state, which mismatch between the matched pull-ups M5 and M6 decided. M6 is now 0.42/6 um, a third of M5, so the latch powers up reset, and the 30-sample run at ff_70C with the 5 ms ramp reads at most 0.12 V. The case is kept as the row startup_false_shunt_slow_ramp.
 
-**Short PD pulses at ss_0C with field 1.5 (crossing runs).** After every release the rail stayed within 2.66 to 3.21 V, and it was back within 2.70 to 3.35 V at most 9.5 us after the release. Three cases still read 1000 in the wake figure, because its hold check expects GATE to fall 8 to 9.5 cycles after PD. When a 0.5 or 2 us PD ends with the rail above the lower trip, the comparator keeps the shunt on after the hold, and GATE fell 11.8 to 13 cycles after PD, which is correct operation. The reference error at the release reached 3.07 and 3.42 % in two of the 0.5 us cases, against the 3 % of the wake_vref row, which is written for the 20 us PD. With the 20 us PD and field 1.5 the comparator was ready 0.36 us after the release, where the row wake_comparator_ready (field 0.7 at ss_0C) reads +0.38 us.
+**Short PD pulses at ss_0C with field 1.5 (crossing runs).** After every release the rail stayed within 2.66 to 3.21 V, and it was back within 2.70 to 3.35 V at most 9.5 us after the release. Three cases still read 1000 in the wake figure, because its hold check expects GATE to fall 8 to 9.5 cycles after PD. When a 0.5 or 2 us PD ends with the rail above the lower trip, the comparator keeps the shunt on after the hold, and GATE fell 11.8 to 13 cycles after PD, which is correct operation. The reference error at the release reached 3.07 and 3.42 % in two of the 0.5 us cases, against the 3 % of the wake_vref row, which is written for the 20 us PD. With the 20 us PD and field 1.5 the comparator was ready 0.36 us after the release, where the row wake_comparator_ready (field 0.7 at ss_0C) reads +0.38 us. Recorded again on 3a3a9f8, after the comparator's O2 went into one row, the comparator is ready 1.32 us before the release at field 1.5, the worst reference error after a short pulse is 3.05 % (one case of fifteen) and one case reads 1000 for the same normal shunt.
 
-**Comparator rising delay 0.301 us against 0.3 us (whole run, tt_27C).** The comparator testbench takes VREF from the reference, and with CC at 30 x 30 um the reference recovers more slowly from the pair's kick when the comparator switches. MT went from 10/4 to 12/4 um (tail 1.25 to 1.5 uA), and the rising delay reads 0.288 us (the offset sigma 1.54 mV, 30 samples). doc/crossings.md was recorded before this change.
+**Comparator rising delay 0.301 us against 0.3 us (whole run, tt_27C).** The comparator testbench takes VREF from the reference, and with CC at 30 x 30 um the reference recovers more slowly from the pair's kick when the comparator switches. MT went from 10/4 to 12/4 um (tail 1.25 to 1.5 uA), and the rising delay reads 0.288 us (the offset sigma 1.54 mV, 30 samples). doc/crossings.md was recorded again afterwards, on 3a3a9f8.
 
-**Rail below 2.70 V at low carriers (carrier sweep, commit e7eb5f7).** With the coil retuned and field 1.0 set again at each carrier, the rail fell to 2.435 V at 40 kHz and 2.551 V at 70 kHz at tt_27C, and to 2.556 V at 100 kHz at ss_0C. The bridge charges the rail in packets every half carrier period, and between them the 20 mA load takes 250 mV from the 1 uF rail at 40 kHz. The rail fell about 500 mV below the lower trip there, so it went about a whole carrier period without charge after each shunt. At ss_0C the low field adds to this. The drive at which the bridge starts to conduct grows as the carrier falls, so field 0.7 gives only 23.7 mA into 3.0 V at 100 kHz (30.1 mA at 600 kHz), and at 40 kHz the rail never reaches the upper trip. At 40 kHz ff_70C also overshoots to 3.369 V. Nothing was changed, because the specification's coil runs at 600 kHz, where every corner keeps at least 194 mV to either limit. Holding the band down to 40 kHz would need a larger rail capacitor, since the droop scales with the carrier period. The points are recorded in doc/sweep_line.md.
+**Rail below 2.70 V at low carriers (carrier sweep, first on e7eb5f7, recorded again on 815d6e9).** With the coil retuned and field 1.0 set again at each carrier, the rail fell to 2.449 V at 40 kHz and 2.550 V at 70 kHz at tt_27C, and to 2.556 V at 100 kHz at ss_0C (815d6e9). The bridge charges the rail in packets every half carrier period, and between them the 20 mA load takes 250 mV from the 1 uF rail at 40 kHz. The rail fell about 500 mV below the lower trip there, so it went about a whole carrier period without charge after each shunt. At ss_0C the low field adds to this. The drive at which the bridge starts to conduct grows as the carrier falls, so field 0.7 gives only 23.7 mA into 3.0 V at 100 kHz (30.1 mA at 600 kHz), and at 40 kHz the rail never reaches the upper trip. At 40 kHz ff_70C peaks at 3.334 V (3.369 V in the first record). Nothing was changed, because the specification's coil runs at 600 kHz, where every corner keeps at least 190 mV to either limit. Holding the band down to 40 kHz would need a larger rail capacitor, since the droop scales with the carrier period. The points are recorded in doc/sweep_line.md.
 
 ## Sequencer
 
@@ -77,30 +77,30 @@ RTL simulation and the gates differ in one case that the host must avoid anyway.
 
 ## Real-number model
 
-The model's parameters come from block runs of the extracted core, buffer and switch at each corner. The table holds what `signoff sim signoff/anilimit.toml model --corner C` read on commit 3f610ec. The transistor trip is a run of the trip testbench's sweep.
+The model's parameters come from block runs of the extracted core, buffer and switch at each corner. The table holds what the `model` testbench read in the whole run of 7e6662d (`.ci/run`). The transistor trip is a run of the trip testbench's sweep.
 
 | Figure | tt_27C | ss_0C | ff_70C | Unit |
 |---|---|---|---|---|
-| model upper trip | 3.0622 | 3.0637 | 3.0548 | V |
-| transistor upper trip | 3.0627 | 3.0657 | 3.0550 | V |
-| model less transistors, upper trip | -0.56 | -2.04 | -0.16 | mV |
-| model less transistors, lower trip | 1.08 | 2.33 | 0.88 | mV |
+| model upper trip | 3.0613 | 3.0627 | 3.0540 | V |
+| transistor upper trip | 3.0630 | 3.0650 | 3.0550 | V |
+| model less transistors, upper trip | -1.67 | -2.27 | -1.01 | mV |
+| model less transistors, lower trip | 2.04 | 2.97 | 2.68 | mV |
 | VREF | 1.2371 | 1.2373 | 1.2345 | V |
 | TAP/VDD with CMP low | 0.40441 | 0.40430 | 0.40450 | |
 | TAP/VDD with CMP high | 0.41808 | 0.41831 | 0.41783 | |
-| comparator offset | 0.21 | 0.16 | 0.22 | mV |
-| comparator overdrive on the sweep's ramp | 0.72 | 0.82 | 0.67 | mV |
-| comparator delay, rising and falling, 65 mV/us | 0.82, 0.61 | 0.95, 0.66 | 0.70, 0.55 | us |
+| comparator offset | 0.25 | 0.17 | 0.25 | mV |
+| comparator overdrive on the sweep's ramp | 0.37 | 0.46 | 0.32 | mV |
+| comparator delay, rising and falling, 65 mV/us | 0.72, 0.60 | 0.83, 0.66 | 0.63, 0.55 | us |
 | buffer delay, rising and falling | 2.10, 2.50 | 2.04, 2.52 | 2.21, 2.60 | ns |
-| wake-up time, VREF within 1 % on a 2.35 V rail | 7.65 | 10.89 | 7.69 | us |
+| wake-up time, VREF within 1 % on a 2.35 V rail | 7.52 | 10.74 | 7.66 | us |
 
 **No operating point in the held-rail runs (model, tt_27C).** A measure of `par('v(xcore.tap) / v(vdd)')` makes ngspice add a behavioural source, which divides by zero at t = 0, where the rail starts. Gmin and source stepping failed, and the transient fallback either stopped with "timestep too small" or ran for more than ten minutes. TAP and VDD are now averaged separately and divided in the script.
 
 **Model upper trip 1.8 mV high (model, tt_27C).** The comparator's switching points were first taken against VREF at the same instant. The input pair kicks VREF by about 0.6 mV as it switches, down at the rising point and up at the falling one, while the model's VREF is constant. The points are now taken against VREF settled before the ramp, and the ramp's travel during the model's own delay is taken off them, so the model's comparator switches where the transistors did. The difference fell to -0.56 mV.
 
-**Comparator delay on the extracted core (model, all corners).** The block run reads a rising delay of 0.82 us at tt_27C for a 65 mV/us input, against 0.288 us from the comparator testbench, which simulates the schematic. The extraction puts about 50 fF of wiring on each of O1, PG and O2, which is the likely cause, but no run has confirmed it. The delay rows judge the schematic, so none of them fails. Not mended yet.
+**Comparator delay on the extracted core (model, all corners).** The block run first read a rising delay of 0.82 us at tt_27C for a 65 mV/us input (commit 3f610ec), against 0.288 us from the comparator testbench, which simulates the schematic. The delay rows judge the schematic, so none of them fails. The cause and the partial mend are under Core layout below.
 
-**Reference restart on the extracted core (model, ss_0C).** With the rail held at 2.35 V, VREF is within 1 % of its final value 10.9 us after PD falls, against the 6 us of the plan and the 8 to 9 cycles of the hold. The wake rows, which take 3 % at the release in the whole circuit, are met. The model keeps CMP low until its wake-up time has passed.
+**Reference restart on the extracted core (model, ss_0C).** With the rail held at 2.35 V, VREF is within 1 % of its final value 10.7 us after PD falls (whole run of 7e6662d), against the 6 us of the plan and the 8 to 9 cycles of the hold. The wake rows, which take 3 % at the release in the whole circuit, are met. The model keeps CMP low until its wake-up time has passed.
 
 ## Testbench traps
 
