@@ -7,7 +7,8 @@ E {}
 C {iopin.sym} -300 0 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -300 80 0 0 {name=p2 lab=PDH}
-C {opin.sym} -300 120 0 0 {name=p3 lab=VREF}
+C {opin.sym} -300 120 0 0 {name=p3 lab=VBG}
+C {iopin.sym} -300 140 0 0 {name=p5 lab=RT}
 C {opin.sym} -300 160 0 0 {name=p4 lab=IBN}
 T {CORE} 0 0 0 0 0.5 0.5 {}
 T {Q2 is 24 separate units, each with its own mismatch draw. I = VT ln24 / Rc, about 1.9 uA a branch.
@@ -28,35 +29,35 @@ T {24 units around Q1 for VT ln24} 260 205 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 190 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 160 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 130 0 1 {name=l15 sig_type=std_logic lab=E2}
-C {sky130_fd_pr/res_high_po.sym} 440 160 0 0 {name=RA
+C {sky130_fd_pr/res_high_po.sym} 440 160 0 0 {name=RA[43:0]
 W=1.41
-L=1214
+L=25.3
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {1.41 x 1214 um, about 273 k, 2 uA at VREF - VBE} 480 205 0 0 0.15 0.15 {}
-C {lab_pin.sym} 440 130 0 0 {name=l16 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 440 190 0 0 {name=l17 sig_type=std_logic lab=A}
+T {44 units of 1.41 x 25.3 um (6.1 k each), RT to A; the trim string above RT adds 4 units} 480 205 0 0 0.15 0.15 {}
+C {lab_pin.sym} 440 130 0 0 {name=l16 sig_type=std_logic lab=RT,NA[42:0]}
+C {lab_pin.sym} 440 190 0 0 {name=l17 sig_type=std_logic lab=NA[42:0],A}
 C {lab_pin.sym} 420 160 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 660 160 0 0 {name=RB
+C {sky130_fd_pr/res_high_po.sym} 660 160 0 0 {name=RB[47:0]
 W=1.41
-L=1214
+L=25.3
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {equal to RA, so both branches carry the same current} 700 205 0 0 0.15 0.15 {}
-C {lab_pin.sym} 660 130 0 0 {name=l19 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 660 190 0 0 {name=l20 sig_type=std_logic lab=B}
+T {48 units, equal to RA with the trim string, so both branches carry the same current} 700 205 0 0 0.15 0.15 {}
+C {lab_pin.sym} 660 130 0 0 {name=l19 sig_type=std_logic lab=VBG,NB[46:0]}
+C {lab_pin.sym} 660 190 0 0 {name=l20 sig_type=std_logic lab=NB[46:0],B}
 C {lab_pin.sym} 640 160 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 880 160 0 0 {name=RC
+C {sky130_fd_pr/res_high_po.sym} 880 160 0 0 {name=RC[6:0]
 W=1.41
-L=184.5
+L=25.3
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {1.41 x 184.5 um, Ra / Rc sets the PTAT share} 920 205 0 0 0.15 0.15 {}
-C {lab_pin.sym} 880 130 0 0 {name=l22 sig_type=std_logic lab=B}
-C {lab_pin.sym} 880 190 0 0 {name=l23 sig_type=std_logic lab=E2}
+T {7 units, Ra / Rc sets the PTAT share} 920 205 0 0 0.15 0.15 {}
+C {lab_pin.sym} 880 130 0 0 {name=l22 sig_type=std_logic lab=B,NC[5:0]}
+C {lab_pin.sym} 880 190 0 0 {name=l23 sig_type=std_logic lab=NC[5:0],E2}
 C {lab_pin.sym} 860 160 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {AMPLIFIER} 0 340 0 0 0.5 0.5 {}
 T {MP1 and MP2 run in weak inversion (W/L 200, 2592 um2 each) for an offset sigma near 0.43 mV.
@@ -248,7 +249,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
 T {15 units, output device} 920 855 0 0 0.15 0.15 {}
-C {lab_pin.sym} 900 840 0 1 {name=l64 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 900 840 0 1 {name=l64 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 900 780 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 810 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 810 0 0 {name=MP9
@@ -331,7 +332,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 T {2/1, needs VREF + |VTP| of rail to win} 40 1255 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1240 0 1 {name=l78 sig_type=std_logic lab=ROK}
-C {lab_pin.sym} -20 1210 0 0 {name=l79 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} -20 1210 0 0 {name=l79 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 20 1180 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1210 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 1210 0 0 {name=MN28
@@ -349,7 +350,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X}
 T {0.42/20, 0.3 uA sink at VREF} 260 1255 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 1180 0 1 {name=l82 sig_type=std_logic lab=ROK}
-C {lab_pin.sym} 200 1210 0 0 {name=l83 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 200 1210 0 0 {name=l83 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 240 1240 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 1210 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 1210 0 0 {name=MP29
@@ -461,7 +462,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 T {0.42/20, weakens as VREF rises} 260 1625 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 1610 0 1 {name=l106 sig_type=std_logic lab=U2}
-C {lab_pin.sym} 200 1580 0 0 {name=l107 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 200 1580 0 0 {name=l107 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 240 1550 0 1 {name=l108 sig_type=std_logic lab=U1}
 C {lab_pin.sym} 240 1580 0 1 {name=l109 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 1580 0 0 {name=MP13
@@ -479,7 +480,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 T {0.42/20, about 90 nA at 3 V in all} 480 1625 0 0 0.15 0.15 {}
 C {lab_pin.sym} 460 1610 0 1 {name=l110 sig_type=std_logic lab=S}
-C {lab_pin.sym} 420 1580 0 0 {name=l111 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 420 1580 0 0 {name=l111 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 460 1550 0 1 {name=l112 sig_type=std_logic lab=U2}
 C {lab_pin.sym} 460 1580 0 1 {name=l113 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 1580 0 0 {name=MN14
@@ -497,7 +498,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X}
 T {1/4, trips S when VREF passes one threshold} 700 1625 0 0 0.15 0.15 {}
 C {lab_pin.sym} 680 1550 0 1 {name=l114 sig_type=std_logic lab=S}
-C {lab_pin.sym} 640 1580 0 0 {name=l115 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 640 1580 0 0 {name=l115 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 680 1610 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 1580 0 1 {name=l117 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 1580 0 0 {name=MP25
