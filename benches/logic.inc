@@ -15,3 +15,22 @@ rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 0 2.5u 0 2.505u {vccd})
 rrst rst_source rst_n 1k
 .ends host
+
+* HOST WHOSE SUPPLY IS LOST
+* As host, with PD added, and VCCD from a 10 ohm source that falls in 100 ns at {cut}. The
+* host's CLK, RST_N and PD drivers run from that supply, so each output is clipped to it and
+* falls with it. PD rises at {pd_start}.
+.subckt host_lost vccd clk rst_n pd pd_start=1 cut=1
+vsupply supply 0 pwl(0 {vccd} {cut} {vccd} {cut + 100n} 0)
+rsupply supply vccd 10
+cvccd vccd 0 10p
+vclk clk_pulse 0 pulse(0 {vccd} 1u 5n 5n 495n 1u)
+bclk clk_source 0 v = min(v(clk_pulse), v(supply))
+rclk clk_source clk 1k
+vrst rst_pulse 0 pwl(0 0 2.5u 0 2.505u {vccd})
+brst rst_source 0 v = min(v(rst_pulse), v(supply))
+rrst rst_source rst_n 1k
+vpd pd_pulse 0 pwl(0 0 {pd_start} 0 {pd_start + 5n} {vccd})
+bpd pd_source 0 v = min(v(pd_pulse), v(supply))
+rpd pd_source pd 1k
+.ends host_lost

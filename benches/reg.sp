@@ -13,10 +13,20 @@ rpd pd_source pd 1k
 
 xdut vdd 0 la lb vccd pd clk rst_n anilimit
 
-.save v(vdd)
+.save v(vdd) v(xdut.xcore.vref)
 .tran 10n 400u 0 20n
 
 * RAIL AFTER SETTLING
 .meas tran rail_min_v min v(vdd) from=150u to=400u
 .meas tran rail_max_v max v(vdd) from=150u to=400u
+.meas tran rail_ripple_mv param='(rail_max_v - rail_min_v) * 1000'
+
+* FIRST OVERSHOOT FROM THE COLD START
+.meas tran rail_peak_v max v(vdd)
+
+* REFERENCE RIPPLE
+.meas tran vref_max max v(xdut.xcore.vref) from=150u to=400u
+.meas tran vref_min min v(xdut.xcore.vref) from=150u to=400u
+.meas tran vref_mean avg v(xdut.xcore.vref) from=150u to=400u
+.meas tran vref_ripple_pct param='(vref_max - vref_min) / vref_mean * 100'
 .end

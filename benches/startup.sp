@@ -3,14 +3,15 @@ startup: rail ramp from zero with the logic supply absent
 .include spice/anilimit.spice
 
 * RAIL
-* 0 -> 2.6 V in {ramp} through 1 ohm, then held for 100 us.
+* 0 -> 2.6 V in {ramp} through 1 ohm, on at the same slope to {rail_top}, then held for 100 us.
 .param ramp = 100u
-vrail rail_source 0 pwl(0 0 {ramp} 2.6)
+.param rail_top = 2.6
+vrail rail_source 0 pwl(0 0 {ramp * rail_top / 2.6} {rail_top})
 rrail rail_source vdd 1
 crail vdd 0 1u
 
 * Carries the end of the run into the measures, where parameters are not substituted.
-vend end_time 0 {ramp + 100u}
+vend end_time 0 {ramp * rail_top / 2.6 + 100u}
 
 * LOGIC INPUTS
 * VCCD, PD, CLK and RST_N all stay at 0.
@@ -24,10 +25,10 @@ xdut vdd 0 la lb vccd pd clk rst_n anilimit
 rla la vdd 1k
 rlb lb vdd 1k
 
-.tran 0.1u {ramp + 100u} 0 0.5u
+.tran 0.1u {ramp * rail_top / 2.6 + 100u} 0 0.5u
 
 .control
-save v(vdd) v(xdut.gate) v(xdut.xcore.vref) v(end_time)
+save v(vdd) v(xdut.gate) v(xdut.xcore.vref) v(xdut.xcore.xcomparator_bok) v(xdut.xcore.xcomparator_rv) v(end_time)
 run
 write startup.raw
 let end = v(end_time)[0] - 10e-9
@@ -54,5 +55,27 @@ if vref_end > 1.12
   end
 end
 echo "vref_err_pct = $&vref_err_pct"
+
+* REFERENCE ONCE THE COMPARATOR'S CLAMPS LET GO
+* The clamps let go once BOK and RV both stay above 90 % of the rail, as in the wake testbench.
+* The figure is 100 when they still hold within 10 us of the end, or when the final value
+* shows a reference that never started.
+let held = (v(xdut.xcore.xcomparator_bok) lt 0.9 * v(vdd)) + (v(xdut.xcore.xcomparator_rv) lt 0.9 * v(vdd))
+let t_ready = vecmax((held gt 0) * time)
+let after_ready = time ge t_ready
+let vref_low = vecmin(v(xdut.xcore.vref) + (1 - after_ready) * 10)
+let vref_under_pct = 100
+if vref_end > 1.12
+  if vref_end < 1.31
+    let vref_under_pct = (vref_end - vref_low) / vref_end * 100
+    if vref_under_pct < 0
+      let vref_under_pct = 0
+    end
+  end
+end
+if t_ready > end - 10e-6
+  let vref_under_pct = 100
+end
+echo "vref_under_pct = $&vref_under_pct"
 .endc
 .end
