@@ -19,7 +19,7 @@ rrst rst_source rst_n 1k
 * HOST WHOSE SUPPLY IS LOST
 * As host, with PD added, and VCCD from a 10 ohm source that falls in 100 ns at {cut}. The
 * host's CLK, RST_N and PD drivers run from that supply, so each output is clipped to it and
-* falls with it. PD rises at {pd_start}.
+* falls with it. RST_N falling clears the sequencer, as losing its own supply would.
 .subckt host_lost vccd clk rst_n pd pd_start=1 cut=1
 vsupply supply 0 pwl(0 {vccd} {cut} {vccd} {cut + 100n} 0)
 rsupply supply vccd 10

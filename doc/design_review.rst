@@ -162,7 +162,8 @@ the circuit or the testbenches, and each has a row or a run that covers it.
      - The switch's on-resistance read 1.996 ohm against its 2 ohm budget at ss_0C.
      - moderate
      - 100 fingers of 15 um (1500/0.5 um), 1.81 ohm at ss_0C. Hot is the worst case (2.22 ohm at ss
-       and 70 C), where regulation at field 1.5 still holds.
+       and 70 C), where regulation at field 1.5 still holds (2.905 to 3.191 V, reg at ss, 70 C and
+       field 1.5 on 4a2b103).
      - switch_on_resistance. reg at ss with field 1.5 (doc/crossings.md).
    * - F5
      - The README and the datasheet stated more than was run.
@@ -243,3 +244,131 @@ signoff/pending with its attempts.
      - No change. The specification sets no limit at those conditions, and regulation, start-up
        and wake-up hold at every crossing.
      - doc/crossings.md, which names each such bar as written for another corner.
+
+Review of the finished specification
+------------------------------------
+
+The finished specification (83dc0ba) was read as netlists, layout scripts, extraction, model and
+documents, and run at cases that its testbenches did not cover. Most findings trace back to the
+reference's loop, which has 29 to 34 dB of gain and a 48 to 64 kHz crossover, so VREF follows the
+rail while it moves. Each finding has a row, and the rows that today's circuit misses stand in
+signoff/pending with their figures until the reference and the comparator are redrawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - VCCD and PD fall together 2 us into a PD pulse at ss with field 1.5. The VCCD sense resets
+       PDH and FORCEH, so no hold runs. VREF restarts to about 2.2 V, the first shunt comes 5.7 us
+       later and the rail reaches 3.366 V.
+     - moderate
+     - The limiter protects itself when the logic supply is lost: a restart that does not pull VREF
+       to the rail, and a hold from the rail side until the comparator is ready, where needed.
+     - vccdloss testbench (host whose VCCD falls through 10 ohm in 100 ns): vccdloss_peak and
+       vccdloss_recover at every corner, and again at field 1.5 (vccdloss_peak_field_high,
+       vccdloss_recover_field_high). vccdloss_vref_undershoot.
+   * - G2
+     - Every restart pulls VREF towards the rail and back. After a 0.5 us PD at ss with field 1.5
+       it peaks at 2.19 V and then reads 1.186 V (3.4 % low), and CMP trips inside the hysteresis
+       band at a 2.88 V rail and holds GATE to 11.2 cycles. VREF peaks at 1.75 V on a 5 us ramp at
+       ss and is 34 % high at 2.4 V on a 35 us ramp.
+     - serious
+     - Bound the reference's large-signal excursion and speed its restart through the amplifier's
+       tail and start-up, not with a boost that undershoots.
+     - startup_vref_fast_ramp. wake_short_pd and wake_short_pd_vref (0.5 us PD from 202.5 us,
+       field 1.5) at every corner.
+   * - G3
+     - In regulation VREF moves 2.6 % (tt) to 4.0 % (ss, field 1.5) peak to peak with the rail,
+       about -16 dB of supply rejection at the shunt frequency, so the dynamic upper trip sits 20
+       to 135 mV above the static one. With the extracted comparator delay of 0.72 to 0.83 us the
+       rail ripples 199 to 285 mV peak to peak against 105 mV of hysteresis.
+     - serious
+     - Supply rejection of the reference at the shunt frequency from a pre-regulated or cascoded
+       supply for the core and amplifier (H2), and the comparator drawn with short inner wiring so
+       that its extracted delay meets 0.3 us at tt and 0.5 us at ss.
+     - reg_vref_ripple, reg_ripple_typ and reg_ripple on the reg testbench. The model bench's
+       extracted delays: comparator_delay_extracted_typ, comparator_delay_fall_extracted_typ,
+       comparator_delay_extracted and comparator_delay_fall_extracted.
+   * - G4
+     - The out_of_reach list of startup_vref_fast_ramp held sentences, for which signoff reports
+       "there is no file", so the row was an error and not an out-of-reach item.
+     - minor
+     - Each entry is a file that records one attempt, with what was changed, its run and its
+       figure.
+     - signoff run.
+   * - G5
+     - The mirrors MN3/MN4 of the reference and M3/M4 of the comparator are drawn side by side,
+       not common-centroid, and the segments of RC (61.5 um) differ from those of RA and RB
+       (75.88 um).
+     - minor
+     - Mirrors split and interleaved. RA, RB and RC drawn from one unit length.
+     - trip_sigma on the extraction.
+   * - G6
+     - Nothing measured the first overshoot from a cold start, since reg reads from 150 us.
+     - minor
+     - A row on the rail's peak over the whole cold start.
+     - reg_cold_start_peak at every corner.
+   * - G7
+     - The design notes gave figures with no run (2.22 ohm at ss and 70 C, 2.92 to 3.13 V at 0
+       and 70 C).
+     - minor
+     - Each figure names its run.
+     - Design notes.
+
+Review of the plan for later work
+---------------------------------
+
+The plan for the rebuilt reference, its trim and the drawn power path was read by arithmetic
+alone. Each case below failed the plan as first written, the plan was fixed and no requirement was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - A restart that meets the 3 % rows by dipping 2 to 3 % puts VREF at 1.20 to 1.21 V, below
+       TAP (1.213 V at a 3.0 V rail with CMP low, 1.9 % margin, 1.3 % after a 3 sigma comparator
+       offset). CMP rises, TAP jumps to 1.254 V and the shunt latches on at the power
+       testbench's held rail, as the tail boost did.
+     - serious
+     - VREF at most 1 % below its final value once the comparator's clamps let go.
+     - power_vref_undershoot, vccdloss_vref_undershoot and startup_vref_undershoot (35 us ramp on to
+       a held 3.0 V) at every corner, with startup_false_shunt_to_3v on that ramp.
+   * - H2
+     - The reference's 6 uA budget (5.88 uA today) cannot hold the trim's 0.5 uA and a faster
+       loop. 0.5 % of VREF ripple needs -28 to -29 dB at a 70 to 90 kHz shunt frequency, so the
+       crossover would have to rise to 300 to 400 kHz at 2 to 4 uA more, and an RC supply filter
+       lags the 100 us ramp by 0.34 V and needs about 260 pF.
+     - serious
+     - The rejection comes from a pre-regulated or cascoded supply for the core and amplifier,
+       which is broadband within the current. The 6 uA row stands, and stays open with its figure
+       if three recorded attempts show it cannot hold with the rejection.
+     - bandgap_current (6 uA, tt). reg_vref_ripple.
+   * - H3
+     - A 1.2 mV trim step is 2.97 mV at the rail, so codes -16 to +15 reach +44.5 mV against 45 mV
+       of 4 sigma at ff_70C, and a step cut from the PTAT current is 9 % smaller at 0 C. The trim
+       target was unnamed.
+     - moderate
+     - Step about 1.4 mV (3.46 mV at the rail). The target is the untrimmed tt mean, and the
+       residual is one step.
+     - Trim range rows at every corner and the trim search rows, which come with the trim.
+   * - H4
+     - The 150 mV ripple budget at tt sums to 151 mV before the charging packet (107 mV of
+       hysteresis, 15 mV of VREF at 0.5 %, 9 mV of overshoot, 20 mV of undershoot), about 175 mV
+       with it, and about 210 mV at ff_70C.
+     - moderate
+     - Ripple budgets of 175 mV at tt_27C and 210 mV at every corner, with the VREF ripple row
+       judging the reference's share.
+     - reg_ripple_typ, reg_ripple and reg_vref_ripple.

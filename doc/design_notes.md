@@ -73,7 +73,7 @@ RTL simulation and the gates differ in one case that the host must avoid anyway.
 - A VCCD sense stack of four 0.42/20 PMOS drew 52 nA at ff_70C. Twelve in series draw 17.6 nA and still reset Y within 15 us at a 1.5 V rail.
 - xschem's `lvs_ignore=short` did not merge two nets that both carried labels, so the LVS netlist left the switch unconnected. The inner side of each estimated wire resistor is drawn as an unlabelled wire.
 - The plan's switch of 1200/0.5 um in 80 fingers measured 2.23 ohm at a 2.7 V gate at ss_0C, against 2 ohm. It is now 1350/0.5 um in 90 fingers of 15 um (2.00 ohm, gate capacitance 4.2 pF for both switches).
-- With 100 fingers of 15 um (1500/0.5 um) the switch reads 1.81 ohm at a 2.7 V gate at ss_0C. Hot is the worst case, not slow: at ss and 70 C it reads 2.22 ohm and at ff_70C 2.03 ohm. Regulation at ss with field 1.5 holds at both 0 and 70 C (2.92 to 3.13 V), with the gate near 3 V.
+- With 100 fingers of 15 um (1500/0.5 um) the switch reads 1.81 ohm at a 2.7 V gate at ss_0C. Hot is the worst case, not slow: at ss and 70 C it reads 2.22 ohm (`signoff sim signoff/anilimit.toml switch --corner ss_0C --at temp=70` on 4a2b103) and at ff_70C 2.03 ohm (Crossings, on 3a3a9f8). Regulation at ss with field 1.5 holds at both temperatures, with the gate near 3 V. The rail stays within 2.907 to 3.192 V at 0 C (Crossings, on 3a3a9f8) and 2.905 to 3.191 V at 70 C (`signoff sim signoff/anilimit.toml reg --corner ss_0C --at temp=70 --at field=1.5` on 4a2b103).
 
 ## Real-number model
 
