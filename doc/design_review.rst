@@ -251,8 +251,9 @@ Review of the finished specification
 The finished specification (83dc0ba) was read as netlists, layout scripts, extraction, model and
 documents, and run at cases that its testbenches did not cover. Most findings trace back to the
 reference's loop, which has 29 to 34 dB of gain and a 48 to 64 kHz crossover, so VREF follows the
-rail while it moves. Each finding has a row, and the rows that today's circuit misses stand in
-signoff/pending with their figures until the reference and the comparator are redrawn.
+rail while it moves. Each finding has a row or a run that covers it, and the rows that today's
+circuit misses stand in signoff/pending with their figures until the reference and the comparator
+are redrawn.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +266,7 @@ signoff/pending with their figures until the reference and the comparator are re
      - Covered by
    * - G1
      - VCCD and PD fall together 2 us into a PD pulse at ss with field 1.5. The VCCD sense resets
-       PDH and FORCEH, so no hold runs. VREF restarts to about 2.2 V, the first shunt comes 5.7 us
+       PDH and FORCEH, so no hold runs. VREF restarts to 2.24 V, the first shunt comes 5.7 us
        later and the rail reaches 3.366 V.
      - moderate
      - The limiter protects itself when the logic supply is lost: a restart that does not pull VREF
