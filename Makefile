@@ -49,6 +49,8 @@ $(CORE_LEAVES): build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	$(MAGIC) $< </dev/null
 	@test -s $@
 
+build/layout/comparator.mag: layout/comparator_gain.tcl
+
 build/layout/bandgap.mag: layout/bandgap.tcl
 	@mkdir -p $(dir $@)
 	$(MAGIC) $< </dev/null

@@ -481,3 +481,117 @@ proc lay::assemble {ports {edge bottom} {names {}}} {
     set ylow [expr {$edge eq "bottom" ? $ybottom : 0.0}]
     return [list $xleft $ylow $xright [expr {$edge eq "top" ? $ytop + 1.0 : $ytop}]]
 }
+
+# HAND PLACEMENT
+# A part is a single-finger MOS placed with its origin at x y, turned by 0 or
+# 180. Its two strips are named by side in the parent (left, right), since a
+# single finger is symmetric. Points are kept in the parent's frame.
+proc lay::part {name gen w l x y {orient 0}} {
+    variable part
+    set cell [device $gen w $w l $l nf 1 topc 1 botc 0 viagb 100]
+    set contacts [contact_rows $cell]
+    set ring [bounds [lindex $contacts 0]]
+    set strips [lindex $contacts 1]
+    set gate [lindex [lindex $contacts end] 0]
+    set part($name,cell) $cell
+    set part($name,x) $x
+    set part($name,y) $y
+    set part($name,orient) $orient
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    set part($name,box) [part_box $name [bounds [rects $cell]]]
+
+    # strips, lowest parent x first
+    set found {}
+    foreach r $strips {
+        lassign [part_box $name $r] x1 y1 x2 y2
+        lappend found [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+    }
+    lassign [lsort -real -index 0 $found] part($name,left) part($name,right)
+
+    # gate contact metal and the point for its via, which keeps clear of the strips
+    lassign $gate gx1 gy1 gx2 gy2
+    set part($name,gate) [part_box $name [list [expr {$gx1 - 0.06}] [expr {$gy1 - 0.03}] \
+        [expr {$gx2 + 0.06}] [expr {$gy2 + 0.03}]]]
+    set part($name,gatevia) [part_point $name [expr {($gx1 + $gx2) / 2.0}] [expr {$gy1 - 0.03 + 0.21}]]
+
+    # ring metal on the side that carries it
+    lassign $ring rx1 ry1 rx2 ry2
+    set part($name,ring) [part_box $name [list [expr {$rx1 - 0.06}] [expr {$ry1 - 0.03}] \
+        [expr {$rx2 + 0.06}] [expr {$ry2 + 0.03}]]]
+}
+
+proc lay::part_point {name u v} {
+    variable part
+    if {$part($name,orient) == 180} { set u [expr {-$u}]; set v [expr {-$v}] }
+    return [list [expr {$part($name,x) + $u}] [expr {$part($name,y) + $v}]]
+}
+
+proc lay::part_box {name r} {
+    lassign $r x1 y1 x2 y2
+    lassign [part_point $name $x1 $y1] a b
+    lassign [part_point $name $x2 $y2] c d
+    return [list [expr {min($a, $c)}] [expr {min($b, $d)}] [expr {max($a, $c)}] [expr {max($b, $d)}]]
+}
+
+# Centre of a strip, or a point on it at height y
+proc lay::strip {name side {y ""}} {
+    variable part
+    lassign $part($name,$side) x y1 y2
+    if {$y eq ""} { set y [expr {($y1 + $y2) / 2.0}] }
+    return [list $x $y]
+}
+
+proc lay::gatevia {name} {
+    variable part
+    return $part($name,gatevia)
+}
+
+# Centre of the ring metal for a via. The bar is widened to the via's metal
+# along its length, so that no notch opens between the via and a tie.
+proc lay::ringvia {name} {
+    variable part
+    lassign $part($name,ring) x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect metal1 $x1 [expr {$y - 0.21}] $x2 [expr {$y + 0.21}]
+    return [list [expr {($x1 + $x2) / 2.0}] $y]
+}
+
+# Strip to its own guard ring on metal1, for a source on the body's net
+proc lay::tie {name side} {
+    variable part
+    lassign $part($name,$side) x y1 y2
+    lassign $part($name,ring) rx1 ry1 rx2 ry2
+    if {$ry2 < $y1} {
+        rect metal1 [expr {$x - 0.115}] [expr {($ry1 + $ry2) / 2.0}] [expr {$x + 0.115}] [expr {$y1 + 0.1}]
+    } else {
+        rect metal1 [expr {$x - 0.115}] [expr {$y2 - 0.1}] [expr {$x + 0.115}] [expr {($ry1 + $ry2) / 2.0}]
+    }
+}
+
+# Metal1 across the gap between the facing strips of two neighbours,
+# returning its middle
+proc lay::jumper {a aside b bside} {
+    variable part
+    lassign $part($a,$aside) xa ya1 ya2
+    lassign $part($b,$bside) xb yb1 yb2
+    set y [expr {(max($ya1, $yb1) + min($ya2, $yb2)) / 2.0}]
+    rect metal1 $xa [expr {$y - 0.115}] $xb [expr {$y + 0.115}]
+    return [list [expr {($xa + $xb) / 2.0}] $y]
+}
+
+# Orthogonal wires through a list of points, ends squared off by half the width
+proc lay::wire {layer points} {
+    set half [dict get {metal1 0.115 metal2 0.15 metal3 0.15} $layer]
+    set previous ""
+    foreach point $points {
+        if {$previous ne ""} {
+            lassign $previous x1 y1
+            lassign $point x2 y2
+            rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+                [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+        }
+        set previous $point
+    }
+}
+
+proc lay::via12 {point} { lassign $point x y; via1 $x $y; via2 $x $y }
