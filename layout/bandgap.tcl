@@ -4,8 +4,8 @@
 set mos_table {
     MP1  pfet 60   3.6 6 2 D1   A    TAIL
     MP2  pfet 60   3.6 6 2 X    B    TAIL
-    MN3  nfet 10   10  1 1 D1   D1   S3
-    MN4  nfet 10   10  1 1 X    D1   S4
+    MN3  nfet 5    10  1 2 D1   D1   S3
+    MN4  nfet 5    10  1 2 X    D1   S4
     MN6  nfet 2    2   1 1 GA   X    S6
     MP7  pfet 2    2   1 1 GA   GA   VDD
     MP5  pfet 2    2   1 2 TAIL GA   VDD
@@ -52,12 +52,12 @@ set emitter_nets {A E2}              ;# Q1, Q2
 # ROWS
 # A resistor block is a list of groups, and the chains of a group are
 # interleaved segment by segment.
-set res_blocks {{{RA RB}} {RC} {{R3 R4} R6}}
+set res_blocks {{{R3 R4} R6} {{RA RB}} {RC}}
 set pair_row   {MP1 MP2}
 set pair_order {MP1 0 MP2 0 MP2 1 MP1 1}   ;# common centroid
 set mirror_row {MP7 MP5 MP8 MP9}
 set small_pmos_row {MP27 MP29 MP25 MP15 MP20 MP17 MP11 MP12 MP13 MP10 MP26}
-set nmos_row {MN24 MN3 MN4 MN6 MN14 MN28 MN29 MN30 MN31 MN25 MN21 MN16 MN18 MN19}
+set nmos_row {MN3 MN4 MN24 MN6 MN14 MN28 MN29 MN30 MN31 MN25 MN21 MN16 MN18 MN19}
 set ports {VDD VSS PDH VREF IBN}
 
 # SETUP
@@ -562,7 +562,9 @@ set row_y(1) [expr {$array_top + $channel_height(0)}]
 set row_h(1) 0
 foreach block $res_blocks {set row_h(1) [expr {max($row_h(1), [res_height $block])}]}
 set row_y(2) [expr {$row_y(1) + $row_h(1) + $channel_height(1)}]
-set row_h(2) [row_height [parts_of $nmos_row]]
+# The load's halves stand about a common centre, above R3 and R4.
+set nmos_order [concat {MN3 0 MN4 0 MN4 1 MN3 1} [parts_of [lrange $nmos_row 2 end]]]
+set row_h(2) [row_height $nmos_order]
 set row_y(3) [expr {$row_y(2) + $row_h(2) + $channel_height(2)}]
 set ring_margin [um 1.5]
 set row_h(3) [expr {[row_height [parts_of $pair_row]] + 2 * $ring_margin}]
@@ -581,7 +583,7 @@ foreach block $res_blocks {
 set right $x
 
 # ROWS 2 TO 5: MOS
-set x [mos_row [parts_of $nmos_row] $gap $row_y(2) 1 2]
+set x [mos_row $nmos_order $gap $row_y(2) 1 2]
 set right [expr {max($right, $x)}]
 set x [mos_row $pair_order [expr {$gap + $ring_margin}] [expr {$row_y(3) + $ring_margin}] 2 3 1]
 set x [expr {$x + $ring_margin}]
