@@ -16,11 +16,16 @@ lay::reset
 lay::begin comparator_gain
 
 lay::part MT  nfet_g5v0d10v5 12 4  -11.78 [expr {$y_pair + 1.0}]
+# The pair's stripes are contacted over their middle fifth only, which takes
+# about 1.5 fF of stripe metal off each of O1, PG and TAIL.
 foreach {name k} {M1A 0 M2A 1 M2B 2 M1B 3} {
-    lay::part $name nfet_g5v0d10v5 10 10 [expr {$k * $pitch}] $y_pair
+    lay::part $name nfet_g5v0d10v5 10 10 [expr {$k * $pitch}] $y_pair 0 {diffcov 20 viasrc 20 viadrn 20}
 }
+# The mirror's and M5's gates are contacted over their middle fifth, since the
+# rest of a long gate's contact head lies over its well and loads PG and O1.
+set short_gate {polycov 20 viagate 20}
 foreach {name k} {M3A 0 M4A 1 M4B 2 M3B 3} {
-    lay::part $name pfet_g5v0d10v5 1 10 [expr {$k * $pitch}] $y_mirror
+    lay::part $name pfet_g5v0d10v5 1 10 [expr {$k * $pitch}] $y_mirror 0 $short_gate
 }
 
 # Third row from M5, which stands over the O1 column, outwards
@@ -36,7 +41,7 @@ set third_right {
     M8  nfet 0.42 0.5
     M7  pfet 1    0.5
 }
-lay::part M5 pfet_g5v0d10v5 0.42 3.3 $x_o1 $y_third 180
+lay::part M5 pfet_g5v0d10v5 0.42 3.3 $x_o1 $y_third 180 $short_gate
 set half_width [dict create nfet {2 6.14 1 1.39 0.42 1.39 3.2 3.14} pfet {0.42 1.54 1 1.54}]
 set edge [expr {$x_o1 - 2.94}]
 foreach {name type w l} $third_left {
@@ -100,7 +105,7 @@ lay::wire metal3 [list [list [pin_x 8] $y_vdd_third] [list $lay::part(M7,x) $y_v
 # across the pair joins them to MT.
 lay::jumper M1A right M2A left
 lay::jumper M2B right M1B left
-set y_tail [expr {$y_pair - 3.0}]
+set y_tail [expr {$y_pair - 0.8}]
 set tail_points {}
 foreach {name side} {MT right M1A right M1B left} {
     lappend tail_points [lay::strip $name $side $y_tail]
@@ -125,14 +130,13 @@ lappend vias [list lay::via1 {*}$side] [list lay::via1 [lindex $side 0] $y_o1] [
 
 # PG
 # The mirror's gates are joined along the top of its row, and each diode
-# half reaches that line at its end. M1A and M1B rise to the diode halves.
-lassign $lay::part(M3A,gate) x1 gy1 - gy2
-lay::rect metal1 $x1 $gy1 [lindex $lay::part(M3B,gate) 2] $gy2
+# half rises into that line at its end. M1A and M1B rise to the diode halves.
+lassign $lay::part(M3A,gate) - gy1 - gy2
+lay::rect metal1 [expr {[lindex $lay::part(M3A,left) 0] - 0.115}] $gy1 [expr {[lindex $lay::part(M3B,right) 0] + 0.115}] $gy2
 set y_pg [expr {($gy1 + $gy2) / 2.0}]
-foreach {name side reach} {M3A left 0.25 M3B right -0.25} {
+foreach {name side} {M3A left M3B right} {
     lassign $lay::part($name,$side) x - sy2
     lay::rect metal1 [expr {$x - 0.115}] [expr {$sy2 - 0.1}] [expr {$x + 0.115}] $gy2
-    lay::rect metal1 $x [expr {$gy2 - 0.23}] [expr {$x + $reach}] $gy2
 }
 foreach {pair mirror side} {M1A M3A left M1B M3B right} {
     lassign $lay::part($pair,$side) x - sy2

@@ -485,10 +485,11 @@ proc lay::assemble {ports {edge bottom} {names {}}} {
 # HAND PLACEMENT
 # A part is a single-finger MOS placed with its origin at x y, turned by 0 or
 # 180. Its two strips are named by side in the parent (left, right), since a
-# single finger is symmetric. Points are kept in the parent's frame.
-proc lay::part {name gen w l x y {orient 0}} {
+# single finger is symmetric. Points are kept in the parent's frame. Extra
+# generator parameters follow the orientation.
+proc lay::part {name gen w l x y {orient 0} {extra {}}} {
     variable part
-    set cell [device $gen w $w l $l nf 1 topc 1 botc 0 viagb 100]
+    set cell [device $gen w $w l $l nf 1 topc 1 botc 0 viagb 100 {*}$extra]
     set contacts [contact_rows $cell]
     set ring [bounds [lindex $contacts 0]]
     set strips [lindex $contacts 1]
