@@ -118,6 +118,15 @@ The model's parameters come from block runs of the extracted core, buffer and sw
 - The three layout scripts write the same generated device cells into `build/layout`, so the layout must be built without `make -j`.
 - A device that abuts fingers of one mirror unit extracts as one wide device, which the kit bins differently from the 2/2 unit. Every unit of MP5, MP7, MP8 and MP9 is a separate device cell, and the extracted netlist shows 22 devices of W = 2.
 - The model's parameter runs showed the comparator 0.82 us slow at tt_27C on the extracted core (0.29 us on its schematic). Removing the wiring capacitance of O1, PG and O2 in the extracted netlist brought it back to 0.32 us, so the row router's long tracks are the cause, O2's most of all because M5 sees it as a Miller load. Placing MN2, M8 and MC2 in the p row keeps O2 in one channel (59 to 35 fF) and gives 0.72 us. Wider track spacing (0.76 us) and also moving the first stage's sinks into that row (0.80 us) did not help enough. The budget is still missed on the extracted core.
-- The comparator's gain path (pair, mirror, tail, the two sinks, MK and the second stage with its clamps and the output inverter) is now one cell placed and wired by hand (`layout/comparator_gain.tcl`), and the row router keeps only the bias and no-bias devices. The pair M1A M2A M2B M1B and the mirror halves M3A M4A M4B M3B stand in columns about one centre, so O1 lies in the middle gap and rises on one metal2 column to the gate of M5, and PG joins the mirror's gate line at both ends. The extracted comparator alone carries 11.7 fF on O1 (55 fF before), 26.6 fF on PG (60), 5.7 fF on O2 (35) and 15.4 fF on TAIL (25). About 4 fF of O1 is the metal on the pair's own drain stripes. The comparator cell shrank from 10,544 to 7,944 um2.
-- With that cell the model testbench reads a rising delay of 0.384 us at tt_27C, 0.429 us at ss_0C and 0.346 us at ff_70C on the extracted core, falling 0.346, 0.382 and 0.307 us (`signoff sim signoff/anilimit.toml model --corner C`, commit 2cc8134). The comparator testbench on the extracted comparator alone reads 0.378 and 0.344 us at tt_27C, 0.498 and 0.381 us at ss_0C. With the wiring of O1, PG, O2 and TAIL removed from that netlist it still reads 0.281 us at tt_27C and 0.408 us at ss_0C, so the 0.3 us budget at tt is out of reach of the layout alone and needs a faster first stage.
+- The comparator's gain path (pair, mirror, tail, the two sinks, MK and the second stage with its clamps and the output inverter) is now one cell placed and wired by hand (`layout/comparator_gain.tcl`), and the row router keeps only the bias and no-bias devices. The pair M1A M2A M2B M1B and the mirror halves M3A M4A M4B M3B stand in columns about one centre, so O1 lies in the middle gap and rises on one metal2 column to the gate of M5, and PG joins the mirror's gate line at both ends. The pair's stripes and the long gates of the mirror and M5 are contacted over their middle fifth, because the full-length contacts put about 2 fF of stripe metal on each pair drain and 3.3 fF of contact head over the well on each mirror gate. The comparator cell shrank from 10,544 to 7,944 um2.
+- Wiring capacitance of the extracted comparator alone, before and after:
+
+| Net | Row router | Hand-wired |
+|---|---|---|
+| O1 | 55.1 fF | 8.6 fF |
+| PG | 60.4 fF | 22.0 fF |
+| O2 | 34.7 fF | 5.7 fF |
+| TAIL | 25.0 fF | 9.9 fF |
+
+- The model testbench now reads a rising delay of 0.365 us at tt_27C, 0.408 us at ss_0C and 0.328 us at ff_70C on the extracted core, falling 0.326, 0.363 and 0.288 us (`signoff sim signoff/anilimit.toml model --corner C`, commit c36a039). The comparator testbench on the extracted comparator alone reads 0.360 and 0.325 us at tt_27C, 0.483 and 0.357 us at ss_0C. With the wiring of O1, PG, O2 and TAIL removed from that netlist it still reads 0.281 us at tt_27C and 0.408 us at ss_0C, so the 0.3 us budget at tt is out of reach of the layout alone and needs a faster first stage.
 - The reference's load MN3 and MN4 is drawn as four halves of 5/10 um placed MN3 MN4 MN4 MN3 about one centre, at the left end of the NMOS row above R3 and R4.
