@@ -5,8 +5,17 @@ core_vref: drawn core with the rail held at the corner's vdd, reference voltage 
 vrail rail 0 pwl(0 0 100u {vdd})
 rrail rail vdd 10
 
+* TRIM
+* Code 0: T4 to T0 at 0 V through 1 kohm.
+vtrim trim_source 0 0
+rtrim4 trim_source t4 1k
+rtrim3 trim_source t3 1k
+rtrim2 trim_source t2 1k
+rtrim1 trim_source t1 1k
+rtrim0 trim_source t0 1k
+
 * DEVICE UNDER TEST
-xcore vdd 0 0 cmp core
+xcore vdd 0 0 cmp t4 t3 t2 t1 t0 core
 
 * CMP LOAD
 * The gates of the buffer's first stage.

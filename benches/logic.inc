@@ -15,3 +15,19 @@ rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 0 2.5u 0 2.505u {vccd})
 rrst rst_source rst_n 1k
 .ends host
+
+* TRIM CODE
+* TRIM[4:0] is the two's complement code from the 1.8 V domain, each bit through 1 kohm.
+.subckt trim_host trim4 trim3 trim2 trim1 trim0 code=0 level=1.8
+.param word = {code < 0 ? code + 32 : code}
+vtrim4 trim4_source 0 {level * floor(word / 16)}
+vtrim3 trim3_source 0 {level * (floor(word / 8) - 2 * floor(word / 16))}
+vtrim2 trim2_source 0 {level * (floor(word / 4) - 2 * floor(word / 8))}
+vtrim1 trim1_source 0 {level * (floor(word / 2) - 2 * floor(word / 4))}
+vtrim0 trim0_source 0 {level * (word - 2 * floor(word / 2))}
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+.ends trim_host

@@ -7,10 +7,11 @@ vrail vdd 0 pwl(0 0 20u 3.0)
 
 * LOGIC INPUTS
 xhost vccd clk rst_n host
+xtrim trim4 trim3 trim2 trim1 trim0 trim_host level={vccd}
 vpd pd_source 0 0
 rpd pd_source pd 1k
 
-xdut vdd 0 la lb vccd pd clk rst_n anilimit
+xdut vdd 0 la lb vccd pd clk rst_n trim4 trim3 trim2 trim1 trim0 anilimit
 rla la 0 1g
 rlb lb 0 1g
 

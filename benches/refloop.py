@@ -86,8 +86,14 @@ xload vdd 0 tap vref ibn pdh cmp {LOAD}
 xtap vdd 0 0 pdh tap {DIVIDER}"""
 
 # The comparator and the divider are inside the drawn core, with its wiring. CMP carries the
-# buffer's input gates.
-DRAWN_LOADS = f"""xdut vdd 0 pdh cmp ga_loop g_loop {DRAWN}
+# buffer's input gates, and the trim sits at code 0.
+DRAWN_LOADS = f"""vtrim trim_source 0 0
+rtrim4 trim_source t4 1k
+rtrim3 trim_source t3 1k
+rtrim2 trim_source t2 1k
+rtrim1 trim_source t1 1k
+rtrim0 trim_source t0 1k
+xdut vdd 0 pdh cmp t4 t3 t2 t1 t0 ga_loop g_loop {DRAWN}
 xcmpp vdd cmp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.387 nrs=0.387 sa=0 sb=0 sd=0 mult=1 m=1
 xcmpn 0 cmp 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1"""
 

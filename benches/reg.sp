@@ -8,10 +8,11 @@ xpickup la lb vdd 0 pickup field={field}
 
 * LOGIC INPUTS
 xhost vccd clk rst_n host
+xtrim trim4 trim3 trim2 trim1 trim0 trim_host level={vccd}
 vpd pd_source 0 0
 rpd pd_source pd 1k
 
-xdut vdd 0 la lb vccd pd clk rst_n anilimit
+xdut vdd 0 la lb vccd pd clk rst_n trim4 trim3 trim2 trim1 trim0 anilimit
 
 .save v(vdd)
 .tran 10n 400u 0 20n

@@ -13,14 +13,15 @@ crail vdd 0 1u
 vend end_time 0 {ramp + 100u}
 
 * LOGIC INPUTS
-* VCCD, PD, CLK and RST_N all stay at 0.
+* VCCD, PD, CLK, RST_N and TRIM[4:0] all stay at 0.
 rvccd vccd 0 1k
 rpd pd 0 1k
 rclk clk 0 1k
 rrst rst_n 0 1k
+xtrim trim4 trim3 trim2 trim1 trim0 trim_host level=0
 
 * The coil terminals sit on the rail through 1 kohm, so a false shunt draws current.
-xdut vdd 0 la lb vccd pd clk rst_n anilimit
+xdut vdd 0 la lb vccd pd clk rst_n trim4 trim3 trim2 trim1 trim0 anilimit
 rla la vdd 1k
 rlb lb vdd 1k
 

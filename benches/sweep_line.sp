@@ -16,10 +16,11 @@ xpickup la lb vdd 0 pickup field={field} carrier={carrier} drive={drive}
 
 * LOGIC INPUTS
 xhost vccd clk rst_n host
+xtrim trim4 trim3 trim2 trim1 trim0 trim_host level={vccd}
 vpd pd_source 0 0
 rpd pd_source pd 1k
 
-xdut vdd 0 la lb vccd pd clk rst_n anilimit
+xdut vdd 0 la lb vccd pd clk rst_n trim4 trim3 trim2 trim1 trim0 anilimit
 
 * Carry the window into the measures, where parameters are not substituted.
 vsettle settle_time 0 {settle}

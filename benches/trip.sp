@@ -7,9 +7,18 @@ vrail rail_source 0 pwl(0 0 20u 2.6 70u 2.6 870u 3.4 1670u 2.6)
 rrail rail_source vdd 1
 crail vdd 0 1u
 
+* TRIM
+* Code 0: T4 to T0 at 0 V through 1 kohm.
+vtrim trim_source 0 0
+rtrim4 trim_source t4 1k
+rtrim3 trim_source t3 1k
+rtrim2 trim_source t2 1k
+rtrim1 trim_source t1 1k
+rtrim0 trim_source t0 1k
+
 * DEVICE UNDER TEST
 * The buffer drives the real switch gates; the coil terminals sit on the rail through 1 kohm.
-xcore vdd 0 0 cmp core
+xcore vdd 0 0 cmp t4 t3 t2 t1 t0 core
 xbuffer vdd 0 cmp 0 gate buffer
 xswitch la lb gate 0 switch
 rla la vdd 1k

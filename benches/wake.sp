@@ -13,6 +13,7 @@ xpickup la lb vdd 0 pickup field={field}
 
 * LOGIC INPUTS
 xhost vccd clk rst_n host
+xtrim trim4 trim3 trim2 trim1 trim0 trim_host level={vccd}
 vpd pd_source 0 pwl(0 0 {pd_start} 0 {pd_start + 5n} {vccd} {pd_start + pd_width} {vccd} {pd_start + pd_width + 5n} 0)
 rpd pd_source pd 1k
 
@@ -20,7 +21,7 @@ rpd pd_source pd 1k
 vstart start_time 0 {pd_start}
 vrelease release_time 0 {pd_start + pd_width}
 
-xdut vdd 0 la lb vccd pd clk rst_n anilimit
+xdut vdd 0 la lb vccd pd clk rst_n trim4 trim3 trim2 trim1 trim0 anilimit
 
 .tran 10n {pd_start + pd_width + 120u} 0 20n
 
