@@ -37,7 +37,7 @@ build/xschem_lvs/%.spice: cells/%.sch
 # CORE LAYOUT
 # Magic runs each script to its end and exits on the empty input that follows.
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORE_LEAVES  := build/layout/comparator.mag build/layout/divider.mag
+CORE_LEAVES  := build/layout/comparator.mag build/layout/divider.mag build/layout/trim.mag
 CORE_LVS     := bandgap trim comparator divider
 
 .PHONY: core-layout lvs pex core-plot

@@ -9,20 +9,20 @@ set mos_table {
     MN6  nfet 2    2   1 1 GA   X    S6
     MP7  pfet 2    2   1 1 GA   GA   VDD
     MP5  pfet 2    2   1 2 TAIL GA   VDD
-    MP8  pfet 2    2   1 15 VREF GA  VDD
+    MP8  pfet 2    2   1 15 VBG GA  VDD
     MP9  pfet 2    2   1 4 IBS  GA   VDD
     MP10 pfet 2    1   1 1 IBR  S    IBS
     MP26 pfet 2    1   1 1 IBN  ROKB IBR
-    MP27 pfet 2    1   1 1 ROK  VREF VDD
-    MN28 nfet 0.42 20  1 1 ROK  VREF VSS
+    MP27 pfet 2    1   1 1 ROK  VBG VDD
+    MN28 nfet 0.42 20  1 1 ROK  VBG VSS
     MP29 pfet 0.42 1   1 1 ROKB ROK  VDD
     MN29 nfet 0.42 1   1 1 ROKB ROK  VSS
     MN30 nfet 0.42 1   1 1 IBN  ROKB VSS
     MN31 nfet 0.42 1   1 1 IBN  S    VSS
     MP11 pfet 0.42 20  1 1 U1   PDH  VDD
-    MP12 pfet 0.42 20  1 1 U2   VREF U1
-    MP13 pfet 0.42 20  1 1 S    VREF U2
-    MN14 nfet 1    4   1 1 S    VREF VSS
+    MP12 pfet 0.42 20  1 1 U2   VBG U1
+    MP13 pfet 0.42 20  1 1 S    VBG U2
+    MN14 nfet 1    4   1 1 S    VBG VSS
     MP25 pfet 0.42 1   1 1 SB   S    VDD
     MN25 nfet 0.42 1   1 1 SB   S    VSS
     MP15 pfet 0.42 4   1 1 X    SB   VDD
@@ -38,9 +38,9 @@ set mos_table {
 # A resistor row is: name w l segments start end. The chain starts at the
 # bottom of its first segment.
 set res_table {
-    RA 1.41 1214  16 A  VREF
-    RB 1.41 1214  16 B  VREF
-    RC 1.41 184.5 3  E2 B
+    RA 1.41 1113.2 44 A  RT
+    RB 1.41 1214.4 48 B  VBG
+    RC 1.41 177.1  7  E2 B
     R3 0.69 955   12 VSS S3
     R4 0.69 955   12 VSS S4
     R6 0.69 1910  24 VSS S6
@@ -52,13 +52,13 @@ set emitter_nets {A E2}              ;# Q1, Q2
 # ROWS
 # A resistor block is a list of groups, and the chains of a group are
 # interleaved segment by segment.
-set res_blocks {{{R3 R4} R6} {{RA RB}} {RC}}
+set res_blocks {{{R3 R4} R6} STACK}   ;# STACK holds RA, RB and RC
 set pair_row   {MP1 MP2}
 set pair_order {MP1 0 MP2 0 MP2 1 MP1 1}   ;# common centroid
 set mirror_row {MP7 MP5 MP8 MP9}
 set small_pmos_row {MP27 MP29 MP25 MP15 MP20 MP17 MP11 MP12 MP13 MP10 MP26}
 set nmos_row {MN3 MN4 MN24 MN6 MN14 MN28 MN29 MN30 MN31 MN25 MN21 MN16 MN18 MN19}
-set ports {VDD VSS PDH VREF IBN}
+set ports {VDD VSS PDH VBG RT IBN}
 
 # SETUP
 set out_dir [file normalize [file join [file dirname [info script]] .. build layout]]
@@ -436,6 +436,287 @@ proc res_height {chains} {
     return [expr {$by2 - $by1}]
 }
 
+# STACKED UNIT BLOCK
+# RA, RB and RC are drawn from one unit in two arrays, one above the other.
+# Each array is symmetric about the same centre line and holds half of RA
+# and of RB, so the two share a centroid, with RC in between. The upper
+# array has one unit more, so its heads fall half a pitch from the lower
+# heads and the stubs of both meet in the gap without touching.
+# A chain runs through half of its lower units, crosses to the upper array,
+# runs through all of those, crosses back and runs through the rest. RC has
+# an odd count, so its last upper unit ends in the gap, and that end leaves
+# the block on its left side.
+set stack_counts {RA {22 22} RB {24 24} RC {3 4}}   ;# lower upper
+
+# One half of an array, centre outwards: RA and RB spread evenly, RC units
+# at evenly spaced places.
+proc stack_half {ra rb rc} {
+    set half {}
+    set total [expr {$ra + $rb}]
+    for {set k 0} {$k < $total} {incr k} {
+        set before [expr {int(floor($k * $rb / double($total) + 0.5))}]
+        set after [expr {int(floor(($k + 1) * $rb / double($total) + 0.5))}]
+        lappend half [expr {$after > $before ? "RB" : "RA"}]
+    }
+    set size [expr {$total + $rc}]
+    for {set j 0} {$j < $rc} {incr j} {
+        set at [expr {int(($j + 1) * $size / double($rc + 1))}]
+        set half [linsert $half $at RC]
+    }
+    return $half
+}
+
+proc stack_pattern {which} {
+    global stack_counts
+    set index [expr {$which eq "lower" ? 0 : 1}]
+    foreach name {RA RB RC} {set n($name) [lindex [dict get $stack_counts $name] $index]}
+    set middle {}
+    foreach name {RA RB RC} {
+        if {$n($name) % 2} {lappend middle $name; incr n($name) -1}
+    }
+    set half [stack_half [expr {$n(RA) / 2}] [expr {$n(RB) / 2}] [expr {$n(RC) / 2}]]
+    return [concat DUMMY [lreverse $half] $middle $half DUMMY]
+}
+
+# Positions of a chain's units in an array, left to right
+proc stack_units {pattern name} {
+    return [lsearch -all $pattern $name]
+}
+
+proc stack_cell {pattern} {
+    global res
+    lassign $res(RA) w l segments
+    set length [expr {double($l) / $segments}]
+    foreach name {RB RC} {
+        lassign $res($name) w2 l2 n2
+        if {abs($l2 / double($n2) - $length) > 1e-6 || $w2 != $w} {error "$name does not share the unit of RA"}
+    }
+    set width [string map {. p} [format %04.2f $w]]
+    return [generate sky130_fd_pr__res_high_po_$width [list w $w l [format %.4f $length] nx [llength $pattern] viagl 100]]
+}
+
+# The walk of one chain: array and position of each unit in order
+proc stack_walk {name} {
+    set lower [stack_units [stack_pattern lower] $name]
+    set upper [stack_units [stack_pattern upper] $name]
+    set nl [llength $lower]
+    if {$name eq "RC"} {
+        set walk {}
+        foreach p $lower {lappend walk [list lower $p]}
+        foreach p [lreverse $upper] {lappend walk [list upper $p]}
+        return $walk
+    }
+    set first [expr {$nl / 2 - ($nl / 2 + 1) % 2}]     ;# an odd count first
+    set walk {}
+    foreach p [lreverse [lrange $lower 0 [expr {$first - 1}]]] {lappend walk [list lower $p]}
+    foreach p $upper {lappend walk [list upper $p]}
+    foreach p [lreverse [lrange $lower $first end]] {lappend walk [list lower $p]}
+    return $walk
+}
+
+proc stack_height {} {
+    set def [stack_cell [stack_pattern lower]]
+    lassign [bbox $def] bx1 by1 bx2 by2
+    global stack_tracks
+    return [expr {2 * ($by2 - $by1) + [um 1.0] * (3 + $stack_tracks(below) + $stack_tracks(gap) + $stack_tracks(above))}]
+}
+
+# Greedy tracks for spans {x1 x2 key}, returned as key -> track
+proc stack_tracks {spans} {
+    set ends {}
+    set result [dict create]
+    foreach span [lsort -integer -index 0 $spans] {
+        lassign $span x1 x2 key
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] > $x1 - [um 1.0]} {incr t}
+        if {$t == [llength $ends]} {lappend ends $x2} else {lset ends $t $x2}
+        dict set result $key $t
+    }
+    return $result
+}
+
+# Heads of both arrays, for a block whose left edge is x
+proc stack_heads {x} {
+    set lower_def [stack_cell [stack_pattern lower]]
+    set upper_def [stack_cell [stack_pattern upper]]
+    lassign [bbox $lower_def] lx1 ly1 lx2 ly2
+    lassign [bbox $upper_def] ux1 uy1 ux2 uy2
+    set centre [expr {$x + [um 1.5] - $ux1}]
+    set result [dict create centre $centre lower $lower_def upper $upper_def]
+    foreach which {lower upper} def [list $lower_def $upper_def] {
+        set tops {}
+        set bottoms {}
+        foreach h [columns $def xpolycontact] {
+            lassign $h hx hy1 hy2
+            if {$hy1 > 0} {lappend tops [list [expr {$centre + $hx}] $hy1 $hy2]} \
+            else {lappend bottoms [list [expr {$centre + $hx}] $hy1 $hy2]}
+        }
+        dict set result $which,top $tops
+        dict set result $which,bottom $bottoms
+    }
+    return $result
+}
+
+# Links of every chain: {channel array_a pos_a end_a array_b pos_b end_b}
+proc stack_links {} {
+    set links {}
+    foreach name {RA RB RC} {
+        set walk [stack_walk $name]
+        set entry bottom
+        set previous {}
+        foreach unit $walk {
+            lassign $unit array p
+            if {$previous ne {}} {
+                lassign $previous parray pp pexit
+                set entry [expr {$parray eq $array ? $pexit : ($array eq "upper" ? "bottom" : "top")}]
+                lappend links [list $name $parray $pp $pexit $array $p $entry]
+            }
+            set exit [expr {$entry eq "bottom" ? "top" : "bottom"}]
+            set previous [list $array $p $exit]
+        }
+        set last($name) $previous
+    }
+    return [list $links [array get last]]
+}
+
+proc stack_channel {array end} {
+    if {$array eq "lower" && $end eq "bottom"} {return below}
+    if {$array eq "upper" && $end eq "top"} {return above}
+    return gap
+}
+
+# Count the tracks first, since the block's height depends on them.
+proc stack_plan {} {
+    global stack_tracks stack_assign
+    set heads [stack_heads 0]
+    lassign [stack_links] links lasts
+    set spans [dict create below {} gap {} above {}]
+    set k 0
+    foreach link $links {
+        lassign $link name a pa ea b pb eb
+        set ch [stack_channel $a $ea]
+        if {$a eq $b && abs($pa - $pb) == 1} {incr k; continue}
+        set xa [lindex [lindex [dict get $heads $a,$ea] $pa] 0]
+        set xb [lindex [lindex [dict get $heads $b,$eb] $pb] 0]
+        dict lappend spans $ch [list [expr {min($xa, $xb)}] [expr {max($xa, $xb)}] $k]
+        incr k
+    }
+    lassign [dict get $lasts RC] array p exit
+    set xa [lindex [lindex [dict get $heads $array,$exit] $p] 0]
+    dict lappend spans gap [list 0 $xa exit]
+    foreach ch {below gap above} {
+        set stack_assign($ch) [stack_tracks [dict get $spans $ch]]
+        set n 0
+        dict for {key t} $stack_assign($ch) {set n [expr {max($n, $t + 1)}]}
+        set stack_tracks($ch) $n
+    }
+}
+
+# A head's x and the y of its lower and upper edge
+proc head {heads base array pos end} {
+    lassign [lindex [dict get $heads $array,$end] $pos] hx hy1 hy2
+    return [list $hx [expr {$base + $hy1}] [expr {$base + $hy2}]]
+}
+
+proc track_y {ch t} {
+    global track_base
+    set pitch [um 0.8]
+    if {$ch eq "below"} {return [expr {$track_base(below) - $t * $pitch}]}
+    return [expr {$track_base($ch) + $t * $pitch}]
+}
+
+proc res_stack {x y below above} {
+    global stack_tracks stack_assign
+    set heads [stack_heads $x]
+    set centre [dict get $heads centre]
+    set lower_def [dict get $heads lower]
+    set upper_def [dict get $heads upper]
+    lassign [bbox $lower_def] lx1 ly1 lx2 ly2
+    lassign [bbox $upper_def] ux1 uy1 ux2 uy2
+    set pitch [um 0.8]
+
+    # arrays and channel bases
+    set below_top [expr {$y + [um 1.0] + $stack_tracks(below) * $pitch}]
+    set lower_y [expr {$below_top - $ly1}]
+    set gap_base [expr {$lower_y + $ly2 + [um 0.6]}]
+    set upper_y [expr {$gap_base + [um 0.4] + $stack_tracks(gap) * $pitch - $uy1}]
+    set above_base [expr {$upper_y + $uy2 + [um 0.6]}]
+    place $lower_def $centre $lower_y R_STACK_LOWER
+    place $upper_def $centre $upper_y R_STACK_UPPER
+    set base(lower) $lower_y
+    set base(upper) $upper_y
+    global track_base
+    set track_base(below) [expr {$below_top - [um 0.4]}]
+    set track_base(gap) $gap_base
+    set track_base(above) $above_base
+
+    lassign [stack_links] links lasts
+    set k 0
+    foreach link $links {
+        lassign $link name a pa ea b pb eb
+        set ch [stack_channel $a $ea]
+        lassign [head $heads $base($a) $a $pa $ea] xa ya1 ya2
+        lassign [head $heads $base($b) $b $pb $eb] xb yb1 yb2
+        if {$a eq $b && abs($pa - $pb) == 1} {
+            rect metal1 $xa [expr {$ya1 + 10}] $xb [expr {$ya2 - 10}]
+        } else {
+            set ty [track_y $ch [dict get $stack_assign($ch) $k]]
+            foreach hx [list $xa $xb] hy1 [list $ya1 $yb1] hy2 [list $ya2 $yb2] {
+                set hy [expr {$ty > $hy2 ? $hy2 - 20 : $hy1 + 20}]
+                rect metal1 [expr {$hx - 26}] [expr {min($hy, $ty)}] [expr {$hx + 26}] [expr {max($hy, $ty)}]
+                via1 $hx $ty
+            }
+            rect metal2 $xa [expr {$ty - 30}] $xb [expr {$ty + 30}]
+        }
+        incr k
+    }
+
+    # chain ends: the first on a lower bottom head, the last on a lower
+    # bottom head or, for RC, in the gap and out on the left
+    global res
+    foreach name {RA RB RC} {
+        lassign $res($name) w l segments start end
+        set walk [stack_walk $name]
+        lassign [lindex $walk 0] array p
+        lassign [head $heads $base($array) $array $p bottom] hx hy1
+        pin $start $hx [expr {$hy1 + 20}] down $below
+        lassign [dict get $lasts $name] array p exit
+        lassign [head $heads $base($array) $array $p $exit] hx hy1 hy2
+        if {$array eq "lower" && $exit eq "bottom"} {
+            pin $end $hx [expr {$hy1 + 20}] down $below
+        } else {
+            set ty [track_y gap [dict get $stack_assign(gap) exit]]
+            set ex [expr {$x + [um 0.5]}]
+            rect metal1 [expr {$hx - 26}] $ty [expr {$hx + 26}] [expr {$hy2 - 20}]
+            via1 $hx $ty
+            rect metal2 $ex [expr {$ty - 30}] $hx [expr {$ty + 30}]
+            via1 $ex $ty
+            pin $end $ex $ty down $below
+        }
+    }
+
+    # dummies: both heads joined over the body, the lower ones to VSS below,
+    # the upper ones above; each guard ring strapped to its first dummy
+    foreach array {lower upper} def [list $lower_def $upper_def] {
+        set n [llength [dict get $heads $array,bottom]]
+        foreach p [list 0 [expr {$n - 1}]] {
+            lassign [head $heads $base($array) $array $p bottom] hx by1 by2
+            lassign [head $heads $base($array) $array $p top] hx ty1 ty2
+            rect metal1 [expr {$hx - 26}] [expr {$by1 + 20}] [expr {$hx + 26}] [expr {$ty2 - 20}]
+            if {$array eq "lower"} {
+                pin VSS $hx [expr {$by1 + 20}] down $below
+            } else {
+                pin VSS $hx [expr {$ty2 - 20}] up $above
+            }
+        }
+        lassign [lindex [columns $def metal1] 0] rx
+        lassign [head $heads $base($array) $array 0 bottom] hx hy1 hy2
+        set ry [expr {($hy1 + $hy2) / 2}]
+        rect metal1 [expr {$centre + $rx}] [expr {$ry - 30}] $hx [expr {$ry + 30}]
+    }
+    return [expr {$centre + $ux2}]
+}
+
 # FLOORPLAN
 # Rows from the bottom: pnp array and MIM, resistors, NMOS, input pair,
 # mirror, small PMOS. Channel n lies above row n and holds metal2 tracks,
@@ -454,7 +735,7 @@ proc channel_nets {} {
     foreach name [array names res] {
         lassign $res($name) w l segments start end
         lappend c(0,down) $start
-        if {$segments % 2 == 0} {lappend c(0,down) $end} else {lappend c(1,up) $end}
+        if {$segments % 2 == 0 || $name in {RA RB RC}} {lappend c(0,down) $end} else {lappend c(1,up) $end}
     }
     lappend c(0,down) VSS
     lappend c(1,up) VSS
@@ -560,7 +841,11 @@ rect metal2 [expr {$qx - 194}] [expr {$qy - 48}] [expr {$qx + 198}] [expr {$qy +
 # ROW 1: RESISTORS
 set row_y(1) [expr {$array_top + $channel_height(0)}]
 set row_h(1) 0
-foreach block $res_blocks {set row_h(1) [expr {max($row_h(1), [res_height $block])}]}
+stack_plan
+foreach block $res_blocks {
+    set height [expr {$block eq "STACK" ? [stack_height] : [res_height $block]}]
+    set row_h(1) [expr {max($row_h(1), $height)}]
+}
 set row_y(2) [expr {$row_y(1) + $row_h(1) + $channel_height(1)}]
 # The load's halves stand about a common centre, above R3 and R4.
 set nmos_order [concat {MN3 0 MN4 0 MN4 1 MN3 1} [parts_of [lrange $nmos_row 2 end]]]
@@ -578,7 +863,11 @@ set row_y(0) 0
 
 set x 0
 foreach block $res_blocks {
-    set x [res_block $block [expr {$x + $gap}] $row_y(1) 0 1]
+    if {$block eq "STACK"} {
+        set x [res_stack [expr {$x + $gap}] $row_y(1) 0 1]
+    } else {
+        set x [res_block $block [expr {$x + $gap}] $row_y(1) 0 1]
+    }
 }
 set right $x
 
@@ -707,9 +996,9 @@ lappend trunk_ys(VDD) [expr {$top_y - $rail_width / 2}]
 
 # port stubs at the right edge
 # They leave low in the pair row, just above the core's channel beside the
-# reference, so that VREF reaches the comparator on a short wire.
+# reference, so that VBG and RT reach the trim on short wires.
 set k 0
-foreach net {PDH VREF IBN} {
+foreach net {PDH VBG RT IBN} {
     set y [expr {$row_y(3) + [um 6.0] + $k * [um 4.0]}]
     via2 $trunk_x($net) $y
     rect metal2 $trunk_x($net) [expr {$y - 100}] $cell_right [expr {$y + 100}]
@@ -729,7 +1018,7 @@ foreach net $trunk_nets {
 # LABELS
 set port_box(VSS) [list [expr {$cell_right - 200}] 0 $cell_right $rail_width]
 set port_box(VDD) [list [expr {$cell_right - 200}] [expr {$top_y - $rail_width}] $cell_right $top_y]
-foreach net {PDH VREF IBN} {
+foreach net {PDH VBG RT IBN} {
     set port_box($net) [list [expr {$cell_right - 200}] [expr {$port_y($net) - 100}] $cell_right [expr {$port_y($net) + 100}]]
 }
 set index 1

@@ -2,11 +2,13 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # Leaf ports and the core nets they join, as in the core's netlist
 set joins {
-    bandgap    {VDD VDD VSS VSS PDH PDH VREF VREF IBN IBN}
+    bandgap    {VDD VDD VSS VSS PDH PDH VBG VBG RT RT IBN IBN}
     comparator {VDD VDD VSS VSS INP TAP INN VREF IBN IBN PDH PDH CMP CMP}
     divider    {VDD VDD VSS VSS CMP CMP PDH PDH TAP TAP}
+    trim       {VDD VDD VSS VSS VBG VBG RT RT T4 T4 T3 T3 T2 T2 T1 T1 T0 T0 VREF VREF}
 }
 set ports  {VDD VSS PDH CMP}
+set trim_ports {T4 T3 T2 T1 T0}
 set probes {VREF TAP IBN}
 set ring_gap 2.0     ;# substrate ring to the nearest shape
 set ring_width 0.8
@@ -43,9 +45,11 @@ lassign [lay::assemble $ports none $probes] x1 y1 x2 y2
 
 # REFERENCE
 # Each port of the reference goes up to metal3 just outside its right edge
-# and runs across the other trunks to its own.
+# and runs across the other trunks to its own. VBG and RT, which only the
+# trim takes, rise on their own columns between the reference and the trunks.
+set columns [dict create VBG [expr {$x1 - 0.7}] RT [expr {$x1 - 1.5}]]
 lassign [lay::bounds [lay::rects bandgap]] bx1 by1 bx2 by2
-set bandgap_right [expr {$x1 - 1.5}]
+set bandgap_right [expr {$x1 - 3.0}]
 set bandgap_x [expr {$bandgap_right - $bx2}]
 set bandgap_y [expr {-$by1}]
 getcell bandgap child 0 0 parent [lay::um $bandgap_x] [lay::um $bandgap_y]
@@ -56,6 +60,11 @@ foreach entry [lay::labels bandgap] {
     set net [dict get [dict get $joins bandgap] $port]
     set y [expr {$bandgap_y + ($ly1 + $ly2) / 2.0}]
     set vx [expr {$bandgap_right + 0.3}]
+    if {[dict exists $columns $net]} {
+        set tx [dict get $columns $net]
+        dict set lay::trunks $net $tx
+        dict set lay::trunk_spans $net [list $y $y]
+    }
     set tx [dict get $lay::trunks $net]
     lay::rect metal2 [expr {$bandgap_right - 0.5}] [expr {$y - 0.24}] [expr {$vx + 0.24}] [expr {$y + 0.24}]
     lay::rect metal3 $vx [expr {$y - 0.15}] $tx [expr {$y + 0.15}]
@@ -73,6 +82,39 @@ foreach entry [lay::labels bandgap] {
 set x1 [expr {$bandgap_x + $bx1}]
 set y1 [expr {min($y1, $bandgap_y + $by1)}]
 set y2 [expr {max($y2, $bandgap_y + $by2)}]
+
+# TRIM
+# The trim stands on top of the reference, left-aligned with it, its ports
+# on its lower edge. VDD, VSS, VBG, RT and VREF drop to tracks of their own
+# above the reference and run right to their columns, which rise to meet
+# them. The trim inputs are ports of the core where they are.
+set channel {VDD VSS VBG RT VREF}
+lassign [lay::bounds [lay::rects trim]] tx1 ty1 tx2 ty2
+set track_y0 [expr {$y2 + 1.5}]
+set trim_x [expr {$x1 - $tx1}]
+set trim_y [expr {$track_y0 + [llength $channel] * 0.8 + 1.0 - $ty1}]
+getcell trim child 0 0 parent [lay::um $trim_x] [lay::um $trim_y]
+foreach entry [lay::labels trim] {
+    lassign $entry port layer lx1 ly1 lx2 ly2
+    set net [dict get [dict get $joins trim] $port]
+    set x [expr {$trim_x + ($lx1 + $lx2) / 2.0}]
+    set y [expr {$trim_y + ($ly1 + $ly2) / 2.0}]
+    if {$net in $trim_ports} {
+        lay::rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        label $net c metal2
+        port make
+        continue
+    }
+    set ty [expr {$track_y0 + [lsearch $channel $net] * 0.8}]
+    set cx [dict get $lay::trunks $net]
+    lay::rect metal2 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] $y
+    lay::rect metal3 [expr {min($x, $cx) - 0.15}] [expr {$ty - 0.15}] [expr {max($x, $cx) + 0.15}] [expr {$ty + 0.15}]
+    lassign [dict get $lay::trunk_spans $net] cy1 cy2
+    lay::rect metal2 [expr {$cx - 0.15}] $cy2 [expr {$cx + 0.15}] $ty
+    lay::via2 $x $ty
+    lay::via2 $cx $ty
+}
+set y2 [expr {$trim_y + $ty2}]
 
 # GUARD RINGS
 # A substrate tap around the whole core, and an n-well ring to VDD around

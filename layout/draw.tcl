@@ -493,7 +493,12 @@ proc lay::part {name gen w l x y {orient 0} {extra {}}} {
     set contacts [contact_rows $cell]
     set ring [bounds [lindex $contacts 0]]
     set strips [lindex $contacts 1]
-    set gate [lindex [lindex $contacts end] 0]
+    set gates [lsort -real -index 0 [lindex $contacts end]]
+    set gate [lindex $gates 0]
+    if {[llength $gates] > 1} {
+        lassign [lindex $gates end] - - gx2
+        lset gate 2 $gx2
+    }
     set part($name,cell) $cell
     set part($name,x) $x
     set part($name,y) $y
@@ -507,9 +512,12 @@ proc lay::part {name gen w l x y {orient 0} {extra {}}} {
         lassign [part_box $name $r] x1 y1 x2 y2
         lappend found [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
     }
-    lassign [lsort -real -index 0 $found] part($name,left) part($name,right)
+    set part($name,strips) [lsort -real -index 0 $found]
+    set part($name,left) [lindex $part($name,strips) 0]
+    set part($name,right) [lindex $part($name,strips) end]
 
-    # gate contact metal and the point for its via, which keeps clear of the strips
+    # gate contact metal, spanning every finger's contact, and the point for
+    # its via, which keeps clear of the strips
     lassign $gate gx1 gy1 gx2 gy2
     set part($name,gate) [part_box $name [list [expr {$gx1 - 0.06}] [expr {$gy1 - 0.03}] \
         [expr {$gx2 + 0.06}] [expr {$gy2 + 0.03}]]]
