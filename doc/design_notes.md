@@ -130,3 +130,7 @@ The model's parameters come from block runs of the extracted core, buffer and sw
 
 - The model testbench now reads a rising delay of 0.365 us at tt_27C, 0.408 us at ss_0C and 0.328 us at ff_70C on the extracted core, falling 0.326, 0.363 and 0.288 us (`signoff sim signoff/anilimit.toml model --corner C`, commit c36a039). The comparator testbench on the extracted comparator alone reads 0.360 and 0.325 us at tt_27C, 0.483 and 0.357 us at ss_0C. With the wiring of O1, PG, O2 and TAIL removed from that netlist it still reads 0.281 us at tt_27C and 0.408 us at ss_0C, so the 0.3 us budget at tt is out of reach of the layout alone and needs a faster first stage.
 - The reference's load MN3 and MN4 is drawn as four halves of 5/10 um placed MN3 MN4 MN4 MN3 about one centre, at the left end of the NMOS row above R3 and R4.
+- RA (44 units), RB (48) and RC (7) are drawn from the one 1.41 x 25.3 um unit in two arrays stacked in the resistor row. Each array is symmetric about the same centre line and holds 22 units of RA and 24 of RB, so the two share a centroid in both directions. RC has 3 units in the lower array (one on the centre line) and 4 in the upper one, among RA and RB, and each array has a dummy at both ends. The upper array has one unit more, so its heads fall half a pitch from the lower ones and the links of both arrays meet in the gap between them without touching. A chain runs through about half of its lower units, crosses to the upper array, runs through all of those and comes back through the rest, so both of its ends lie on lower heads. RC's count is odd, so its last unit ends in the gap, and that end (B) leaves the block on its left.
+- The trim (`layout/trim.tcl`) stands on top of the reference in 32 columns of 3.8 um. Its 31 segments are separate units in one row, segment j between columns j and j + 1, so tap t drops on metal2 straight into the level-1 gates of column t. Level n of the tree stands in column 2^(n-1) m + 2^(n-2) - 1 for its input m, so every SEL net meets the next level on a short track. The PMOS rows share one n-well on VBG, CF (30 x 30 um) stands right of the tree with its bottom plate on tap 31, and VREF leaves on the right towards the comparator. The cell covers 9,477 um2.
+- The first match of the trim failed on every gate of the last level. Because the code is two's complement, level 5 passes its even input with T4 high, the opposite of the other four levels, and the script now draws it so.
+- The core covers 102,615 um2 (302.4 x 339.3 um), against 83,247 um2 before the trim. The trim and its five-track channel add about 65 um of height across the reference, and the stacked RA, RB and RC widen the reference from 166.8 to 190.6 um. `signoff run signoff/core.toml` passes on 35a96f7 (DRC in both decks, LVS, extraction with 4,858 fF of wiring, core_vref 1.2397 V at its worst corner).
