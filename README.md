@@ -116,7 +116,7 @@ Other targets:
 |---|---|
 | `cells/` | one xschem schematic a leaf: bandgap, comparator, divider, lshift, buffer, switch |
 | `spice/` | `core.spice` (reference, comparator, divider) and `anilimit.spice` (top level) |
-| `layout/` | Magic Tcl that draws the core (`core.tcl`) from the reference, comparator and divider cells, the Netgen setup and the plot script |
+| `layout/` | Magic Tcl that draws the core (`core.tcl`) from the reference, trim, comparator and divider cells (the comparator's gain path in a hand-wired cell of its own), the Netgen setup and the plot script |
 | `rtl/` | `sequencer.sv` |
 | `model/` | `anilimit_model.sv` (the real-number model), its self-checking testbench and `extract.py` (its parameter extraction, the `model` testbench) |
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints and script |
