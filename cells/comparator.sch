@@ -65,7 +65,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 -490 0 1 {name=l28 lab=O1}
 C {lab_pin.sym} 1020 -430 0 1 {name=l29 lab=TAIL}
-C {lab_pin.sym} 980 -460 0 0 {name=l30 lab=INF}
+C {lab_pin.sym} 980 -460 0 0 {name=l30 lab=INN}
 C {lab_pin.sym} 1020 -460 0 1 {name=l31 lab=VSS}
 T {M2 20/10: input pair, area for the offset sigma} 1110 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -320 0 0 {name=M3 W=2 L=10 nf=1 mult=1
@@ -277,20 +277,3 @@ C {lab_pin.sym} 1820 470 0 1 {name=l321 lab=O2}
 C {lab_pin.sym} 1780 440 0 0 {name=l322 lab=RV}
 C {lab_pin.sym} 1820 440 0 1 {name=l323 lab=VDD}
 T {MC2 0.42/0.5: holds O2 high while the rail is too low for M5. The bias can arrive\nat a 0.9 V rail during a slow ramp, where M5 loses to MN2 and CMP went high} 1910 430 0 0 0.2 0.2 {}
-T {REFERENCE INPUT FILTER} 960 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 580 0 0 {name=RIN
-W=0.35
-L=540
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1000 550 0 0 {name=l200 lab=INN}
-C {lab_pin.sym} 1000 610 0 0 {name=l201 lab=INF}
-C {lab_pin.sym} 980 580 0 0 {name=l202 lab=VSS}
-T {RIN 0.35/540: 500 k. M2's gate charge kicks INN at every decision. Through RIN it lands on CIN
-and not on the reference, whose output is a tap inside a Kuijk branch} 1110 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 720 0 0 {name=CIN model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 690 0 0 {name=l203 lab=INF}
-C {lab_pin.sym} 1000 750 0 0 {name=l204 lab=VSS}
-T {CIN 21 x 21 um: 0.9 pF, twice M2's gate. With more, the charging current drawn from the tap at start-up
-delays the reference on a 35 us ramp at ss_0C} 1110 710 0 0 0.2 0.2 {}
