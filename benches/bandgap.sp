@@ -1,6 +1,7 @@
 * bandgap reference alone: start-up ramp, operating point, power-down, wake-up and low rail
 * The bandgap and its neighbours are parts of the drawn core, so their schematics are simulated here.
 .include build/xschem/bandgap.spice
+.include build/xschem/trim.spice
 .include build/xschem/comparator.spice
 .include build/xschem/divider.spice
 
@@ -16,7 +17,8 @@ rpd pdsrc pdh 1k
 * The comparator loads VREF with its input device and IBN with its bias diode, on a supply of its
 * own so that idd_ua stays the reference's. VREF also carries about 100 fF of core wiring, and the
 * comparator's INP sits on a divider copy with CMP low.
-xdut vdd 0 pdh vref ibn bandgap
+xdut vdd 0 pdh vbg rt ibn bandgap
+xtrim vdd 0 vbg rt 0 0 0 0 0 vref trim
 cvref vref 0 100f
 vibn ibn ibn_load 0
 vrailc railc 0 pwl(0 0 100u {vdd} 180u {vdd} 181u 2.35 230u 2.35 231u 2.3)

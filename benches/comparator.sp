@@ -2,6 +2,7 @@ comparator testbench: offset, ramp delay, supply current, power-down and no-bias
 * The comparator and its neighbours are parts of the drawn core, so their schematics are simulated here.
 .include build/xschem/comparator.spice
 .include build/xschem/bandgap.spice
+.include build/xschem/trim.spice
 .include build/xschem/divider.spice
 
 * SUPPLIES
@@ -17,7 +18,8 @@ VPD pdh 0 0
 
 * REFERENCE
 * IBN and INN come from the reference itself; VREF carries about 100 fF of core wiring.
-XREF vddr vss pdh inn ibn_ref bandgap
+XREF vddr vss pdh vbgr rtr ibn_ref bandgap
+XTRIM vddr vss vbgr rtr vss vss vss vss vss inn trim
 VIBN ibn_ref ibn 0
 CINN inn 0 100f
 
