@@ -18,7 +18,8 @@ xhost vccd clk rst_n pd host_lost pd_start={pd_start} cut={cut}
 vstart start_time 0 {pd_start}
 vloss loss_time 0 {cut}
 
-xdut vdd 0 la lb vccd pd clk rst_n anilimit
+xtrim trim4 trim3 trim2 trim1 trim0 trim_host level={vccd}
+xdut vdd 0 la lb vccd pd clk rst_n trim4 trim3 trim2 trim1 trim0 anilimit
 
 .tran 10n {cut + 120u} 0 20n
 
