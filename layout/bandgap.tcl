@@ -9,8 +9,24 @@ set mos_table {
     MN6  nfet 2    2   1 1 GA   X    S6
     MP7  pfet 2    2   1 1 GA   GA   VDD
     MP5  pfet 2    2   1 2 TAIL GA   VDD
-    MP8  pfet 2    2   1 15 VBG GA  VDD
+    MP8  pfet 2    2   1 15 VC8 GA   VDD
+    MC8  pfet 2    2   1 15 VBG GC   VC8
     MP9  pfet 2    2   1 4 IBS  GA   VDD
+    MPBO pfet 2    2   1 6 TB   GA   VDD
+    MP5R pfet 2    8   1 1 SNS  GA   VDD
+    MPS  pfet 2    8   1 1 SM   GA   VDD
+    MPSW pfet 2    0.5 1 1 TAIL SNSB TB
+    MPBS pfet 0.42 1   1 1 GS   PDH  VDD
+    MPB2 pfet 0.42 20  1 1 GB   GC   GS
+    MPB  pfet 0.42 20  1 1 GC   GC   GB
+    MNGD nfet 0.42 1   1 1 GC   PDH  VSS
+    MN6B nfet 0.5  2   1 1 GC   X    S6
+    MN3S nfet 0.42 4   1 1 SNS  D1   VSS
+    MNSP nfet 0.42 1   1 1 SNS  PDH  VSS
+    MPSI pfet 0.42 1   1 1 SNSB SNS  VDD
+    MNSI nfet 0.42 1   1 1 SNSB SNS  VSS
+    MNSD nfet 0.42 20  1 1 SM   SM   VSS
+    MNSM nfet 0.42 1   1 1 S    SM   VSS
     MP10 pfet 2    1   1 1 IBR  S    IBS
     MP26 pfet 2    1   1 1 IBN  ROKB IBR
     MP27 pfet 2    1   1 1 ROK  VBG VDD
@@ -25,7 +41,7 @@ set mos_table {
     MN14 nfet 1    4   1 1 S    VBG VSS
     MP25 pfet 0.42 1   1 1 SB   S    VDD
     MN25 nfet 0.42 1   1 1 SB   S    VSS
-    MP15 pfet 0.42 4   1 1 X    SB   VDD
+    MP15 pfet 0.42 20  1 1 X    SB   VDD
     MN24 nfet 0.42 10  1 1 VDD  S    D1
     MP20 pfet 0.42 1   1 1 PDB  PDH  VDD
     MN21 nfet 0.42 1   1 1 PDB  PDH  VSS
@@ -38,15 +54,15 @@ set mos_table {
 # A resistor row is: name w l segments start end. The chain starts at the
 # bottom of its first segment.
 set res_table {
-    RA 1.41 1113.2 44 A  RT
-    RB 1.41 1214.4 48 B  VBG
-    RC 1.41 177.1  7  E2 B
+    RA 1.41 1179.2 44 A  RT
+    RB 1.41 1286.4 48 B  VBG
+    RC 1.41 187.6  7  E2 B
     R3 0.69 955   12 VSS S3
     R4 0.69 955   12 VSS S4
     R6 0.69 1910  24 VSS S6
 }
 
-set cap_table {XCC 30 30 X VSS}      ;# name w l top bottom
+set cap_table {XCC 22.4 22.4 X VSS}      ;# name w l top bottom
 set emitter_nets {A E2}              ;# Q1, Q2
 
 # ROWS
@@ -55,9 +71,11 @@ set emitter_nets {A E2}              ;# Q1, Q2
 set res_blocks {{{R3 R4} R6} STACK}   ;# STACK holds RA, RB and RC
 set pair_row   {MP1 MP2}
 set pair_order {MP1 0 MP2 0 MP2 1 MP1 1}   ;# common centroid
-set mirror_row {MP7 MP5 MP8 MP9}
-set small_pmos_row {MP27 MP29 MP25 MP15 MP20 MP17 MP11 MP12 MP13 MP10 MP26}
-set nmos_row {MN3 MN4 MN24 MN6 MN14 MN28 MN29 MN30 MN31 MN25 MN21 MN16 MN18 MN19}
+set mirror_row {MP7 MP5 MP8 MP9 MPBO}
+set mirror_tail {MP5R MPS}
+set cascode_row {MN6 MN6B MNGD MNSD MNSM MP17 MPBS MPB2 MPB MC8}
+set small_pmos_row {MP27 MP29 MP25 MP15 MP20 MPSI MPSW MP11 MP12 MP13 MP10 MP26}
+set nmos_row {MN3 MN4 MN3S MNSP MNSI MN24 MN14 MN28 MN29 MN30 MN31 MN25 MN21 MN16 MN18 MN19}
 set ports {VDD VSS PDH VBG RT IBN}
 
 # SETUP
@@ -224,15 +242,21 @@ proc mos_cell {name {extra {}}} {
 }
 
 # Place a row of MOS parts with their lower edges at y and return the right
-# edge. With tie set, the left well tap of the first part is joined on metal1
-# to its left stripe, which must carry the well's net. Every NMOS gets metal1
-# on its left substrate tap, tied down to VSS.
+# edge. With tie set, the left well tap of the first PMOS is joined on metal1
+# to its left stripe, which must carry the well's net, and the PMOS that follow
+# share its well, so they come last. Every NMOS gets metal1 on its left
+# substrate tap, tied down to VSS. With a common gate, the parts on that net
+# share one gate bar and a diode's drain rises straight into it.
 proc mos_row {parts x y below above {tie 0} {common_gate {}}} {
     global mos
     set first 1
     set gate_points {}
+    set previous {}
     foreach {name index} $parts {
         lassign $mos($name) type w l nf count drain gate source
+        if {$previous ne {} && $previous ne $type} {set x [expr {$x + [um 2.0]}]}
+        set previous $type
+        set diode [expr {$common_gate ne {} && $drain eq [lindex $common_gate 0] && $gate eq $drain}]
         set extra {}
         if {$type eq "nfet"} {set extra {viagl 100}}
         set def [mos_cell $name $extra]
@@ -245,7 +269,11 @@ proc mos_row {parts x y below above {tie 0} {common_gate {}}} {
         foreach stripe $stripes {
             lassign $stripe sx sy1 sy2
             if {$k % 2 == 0} {set net $source} else {set net $drain}
-            pin $net [expr {$ox + $sx}] [expr {$oy + $sy1 + 60}] down $below
+            if {$k % 2 == 1 && $diode} {
+                set strap [list [expr {$ox + $sx}] [expr {$oy + $sy2 - 60}]]
+            } else {
+                pin $net [expr {$ox + $sx}] [expr {$oy + $sy1 + 60}] down $below
+            }
             incr k
         }
         set gates [columns $def polycont]
@@ -256,23 +284,27 @@ proc mos_row {parts x y below above {tie 0} {common_gate {}}} {
             rect metal1 [expr {$ox + $gx}] [expr {$gy - 23}] [expr {$ox + $hx}] [expr {$gy + 23}]
         }
         set middle [lindex $gates [expr {[llength $gates] / 2}]]
-        if {$common_gate eq {}} {
+        if {$common_gate eq {} || $gate ne [lindex $common_gate 0]} {
             pin $gate [expr {$ox + [lindex $middle 0]}] $gy up $above
         } else {
             lappend gate_points [expr {$ox + [lindex $middle 0]}] $gy
+        }
+        if {$diode} {
+            lassign $strap sx sy
+            rect metal1 [expr {$sx - 26}] $sy [expr {$sx + 26}] $gy
         }
         if {$type eq "nfet"} {
             lassign [lindex [columns $def {mvpsubdiffcont}] 0] tx ty1
             pin VSS [expr {$ox + $tx}] [expr {$oy + $ty1 + 60}] down $below
         }
-        if {$first && $tie} {
+        if {$first && $tie && $type eq "pfet"} {
             set tx [expr {$ox + [lindex [columns $def {mvnsubdiffcont}] 0 0]}]
             lassign [lindex $stripes 0] sx sy1 sy2
             set ym [expr {$oy + ($sy1 + $sy2) / 2}]
             mcon $tx $ym
             rect metal1 [expr {$tx - 27}] [expr {$ym - 30}] [expr {$ox + $sx}] [expr {$ym + 30}]
         }
-        set first 0
+        if {$type eq "pfet"} {set first 0}
         set x [expr {$ox + $bx2}]
     }
     if {$common_gate ne {}} {
@@ -719,7 +751,7 @@ proc res_stack {x y below above} {
 
 # FLOORPLAN
 # Rows from the bottom: pnp array and MIM, resistors, NMOS, input pair,
-# mirror, small PMOS. Channel n lies above row n and holds metal2 tracks,
+# mirror, cascode and GA drivers, small PMOS. Channel n lies above row n and holds metal2 tracks,
 # with the tracks of pins from above in its upper half.
 set gap [um 2.0]
 set track_pitch [um 0.8]
@@ -730,7 +762,7 @@ set pnp_cell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
 
 # channel contents, counted from the tables before anything is placed
 proc channel_nets {} {
-    global mos res pair_row mirror_row small_pmos_row nmos_row
+    global mos res pair_row mirror_row mirror_tail cascode_row small_pmos_row nmos_row
     set c(0,down) {}; set c(0,up) {}
     foreach name [array names res] {
         lassign $res($name) w l segments start end
@@ -741,11 +773,13 @@ proc channel_nets {} {
     lappend c(1,up) VSS
     lappend c(1,down) VSS
     lappend c(2,down) VSS
-    set rows [list 1 $nmos_row 2 $pair_row 3 $mirror_row 4 $small_pmos_row]
+    lappend c(4,down) VSS
+    set rows [list 1 $nmos_row 2 $pair_row 3 [concat $mirror_row $mirror_tail] 4 $cascode_row 5 $small_pmos_row]
     foreach {below names} $rows {
         foreach name $names {
             lassign $mos($name) type w l nf parts d g s
-            lappend c($below,down) $d $s
+            if {$name ne "MP7"} {lappend c($below,down) $d}
+            lappend c($below,down) $s
             lappend c([expr {$below + 1}],up) $g
         }
     }
@@ -753,7 +787,7 @@ proc channel_nets {} {
     return [array get result]
 }
 array set channel [channel_nets]
-foreach ch {0 1 2 3 4 5} {
+foreach ch {0 1 2 3 4 5 6} {
     foreach half {up down} {
         if {![info exists channel($ch,$half)]} {set channel($ch,$half) {}}
     }
@@ -854,10 +888,12 @@ set row_y(3) [expr {$row_y(2) + $row_h(2) + $channel_height(2)}]
 set ring_margin [um 1.5]
 set row_h(3) [expr {[row_height [parts_of $pair_row]] + 2 * $ring_margin}]
 set row_y(4) [expr {$row_y(3) + $row_h(3) + $channel_height(3)}]
-set row_h(4) [row_height [parts_of $mirror_row]]
+set row_h(4) [row_height [parts_of [concat $mirror_row $mirror_tail]]]
 set row_y(5) [expr {$row_y(4) + $row_h(4) + $channel_height(4)}]
-set row_h(5) [row_height [parts_of $small_pmos_row]]
-set top_y [expr {$row_y(5) + $row_h(5) + $channel_height(5) + $rail_width}]
+set row_h(5) [row_height [parts_of $cascode_row]]
+set row_y(6) [expr {$row_y(5) + $row_h(5) + $channel_height(5)}]
+set row_h(6) [row_height [parts_of $small_pmos_row]]
+set top_y [expr {$row_y(6) + $row_h(6) + $channel_height(6) + $rail_width}]
 set row_h(0) $array_top
 set row_y(0) 0
 
@@ -883,16 +919,20 @@ mcon $tie_x $tie_y
 square metal1 $tie_x $tie_y 30
 pin VSS $tie_x $tie_y down 2
 set right [expr {max($right, $x)}]
-set mirror_parts [spread $mirror_row]
-set x [mos_row $mirror_parts $gap $row_y(4) 3 4 1 [list GA [expr {[lsearch $mirror_parts MP7] / 2}]]]
+# GA leaves the mirror at its left end, where MN6 and MP17 drain into the
+# same channel, so that it needs no trunk.
+set mirror_parts [concat [spread $mirror_row] [parts_of $mirror_tail]]
+set x [mos_row $mirror_parts $gap $row_y(4) 3 4 1 {GA 0}]
 set right [expr {max($right, $x)}]
-set x [mos_row [parts_of $small_pmos_row] $gap $row_y(5) 4 5 1]
+set x [mos_row [parts_of $cascode_row] $gap $row_y(5) 4 5 1]
+set right [expr {max($right, $x)}]
+set x [mos_row [parts_of $small_pmos_row] $gap $row_y(6) 5 6 1]
 set right [expr {max($right, $x)}]
 set right [expr {max($right, $array_end)}]
 
 # CHANNELS
 # Track y for every net in every channel half.
-foreach ch {0 1 2 3 4 5} {
+foreach ch {0 1 2 3 4 5 6} {
     set base [expr {$row_y($ch) + $row_h($ch)}]
     set ceiling [expr {$base + $channel_height($ch)}]
     set k 1
