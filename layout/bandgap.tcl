@@ -965,7 +965,10 @@ dict for {net list} $groups {
 foreach net [concat $ports $row0_nets] {
     if {$net ni $trunk_nets} {lappend trunk_nets $net}
 }
-set trunk_nets [lsort $trunk_nets]
+# GA stays off the trunks: its two tracks in the mirror's channel are joined
+# by a metal3 jog at their left end, so that it never crosses the block.
+set local_nets {GA}
+set trunk_nets [lsort [lmap net $trunk_nets {expr {$net in $local_nets ? [continue] : $net}}]]
 set trunk_x0 [expr {$right + [um 3.0]}]
 set k 0
 foreach net $trunk_nets {
@@ -984,18 +987,42 @@ foreach p $pins {
 }
 
 # tracks
+foreach net $local_nets {
+    set x1 1e9
+    set x2 -1e9
+    dict for {key xs} $span {
+        if {[lindex [split $key ,] 2] ne $net} continue
+        set x1 [expr {min($x1, [tcl::mathfunc::min {*}$xs])}]
+        set x2 [expr {max($x2, [tcl::mathfunc::max {*}$xs])}]
+    }
+    set local_span($net) [list [expr {$x1 - [um 1.0]}] $x2]
+    set local_ys($net) {}
+}
 dict for {key xs} $span {
     lassign [split $key ,] ch direction net
     set ty $track_y($key)
     set xs [lsort -integer $xs]
     set x1 [lindex $xs 0]
     set x2 [lindex $xs end]
+    if {[info exists local_span($net)]} {
+        lassign $local_span($net) x1 x2
+        via2 $x1 $ty
+        lappend local_ys($net) $ty
+    }
     if {[info exists trunk_x($net)]} {
         set x2 $trunk_x($net)
         via2 $x2 $ty
         lappend trunk_ys($net) $ty
     }
     rect metal2 [expr {$x1 - 30}] [expr {$ty - 30}] [expr {$x2 + 30}] [expr {$ty + 30}]
+}
+
+foreach net $local_nets {
+    set x [lindex $local_span($net) 0]
+    set ys [lsort -integer $local_ys($net)]
+    rect metal3 [expr {$x - 40}] [expr {[lindex $ys 0] - 48}] [expr {$x + 40}] [expr {[lindex $ys end] + 48}]
+    box values [expr {$x - 40}] [lindex $ys 0] [expr {$x + 40}] [expr {[lindex $ys 0] + 80}]
+    label $net c metal3
 }
 
 # pnp and MIM connections
