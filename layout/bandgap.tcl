@@ -750,8 +750,8 @@ proc res_stack {x y below above} {
 }
 
 # FLOORPLAN
-# Rows from the bottom: pnp array and MIM, resistors, NMOS, input pair,
-# mirror, cascode and GA drivers, small PMOS. Channel n lies above row n and holds metal2 tracks,
+# Rows from the bottom: resistors, NMOS, input pair and pnp array, mirror,
+# cascode and GA drivers, small PMOS. Channel n lies above row n and holds metal2 tracks,
 # with the tracks of pins from above in its upper half.
 set gap [um 2.0]
 set track_pitch [um 0.8]
@@ -795,21 +795,75 @@ foreach ch {0 1 2 3 4 5 6} {
     set channel_height($ch) [expr {max([um 3.0], ($tracks + 1) * $track_pitch)}]
 }
 
-# ROW 0: MIM CAPACITOR AND PNP ARRAY
+# ROW 1: RESISTORS
+set row_y(1) [expr {$rail_width + $channel_height(0)}]
+set row_h(1) 0
+stack_plan
+foreach block $res_blocks {
+    set height [expr {$block eq "STACK" ? [stack_height] : [res_height $block]}]
+    set row_h(1) [expr {max($row_h(1), $height)}]
+}
+set row_y(2) [expr {$row_y(1) + $row_h(1) + $channel_height(1)}]
+# The load's halves stand about a common centre, above R3 and R4.
+set nmos_order [concat {MN3 0 MN4 0 MN4 1 MN3 1} [parts_of [lrange $nmos_row 2 end]]]
+set row_h(2) [row_height $nmos_order]
+set row_y(3) [expr {$row_y(2) + $row_h(2) + $channel_height(2)}]
+set ring_margin [um 1.5]
+set row_h(3) [expr {[row_height [parts_of $pair_row]] + 2 * $ring_margin}]
+set row_y(4) [expr {$row_y(3) + $row_h(3) + $channel_height(3)}]
+set row_h(4) [row_height [parts_of [concat $mirror_row $mirror_tail]]]
+set row_y(5) [expr {$row_y(4) + $row_h(4) + $channel_height(4)}]
+set row_h(5) [row_height [parts_of $cascode_row]]
+set row_y(6) [expr {$row_y(5) + $row_h(5) + $channel_height(5)}]
+set row_h(6) [row_height [parts_of $small_pmos_row]]
+set top_y [expr {$row_y(6) + $row_h(6) + $channel_height(6) + $rail_width}]
+set row_h(0) $rail_width
+set row_y(0) 0
+
+set x 0
+foreach block $res_blocks {
+    if {$block eq "STACK"} {
+        set x [res_stack [expr {$x + $gap}] $row_y(1) 0 1]
+    } else {
+        set block_x1 [expr {$x + $gap}]
+        set block_h [res_height $block]
+        set x [res_block $block $block_x1 $row_y(1) 0 1]
+        set block_x2 $x
+    }
+}
+set right $x
+
+# MOS ROWS
+set x [mos_row $nmos_order $gap $row_y(2) 1 2]
+set right [expr {max($right, $x)}]
+set x [mos_row $pair_order [expr {$gap + $ring_margin}] [expr {$row_y(3) + $ring_margin}] 2 3 1]
+set x [expr {$x + $ring_margin}]
+tap_ring $gap $row_y(3) $x [expr {$row_y(3) + $row_h(3)}]
+set tie_x [expr {$gap + 29}]
+set tie_y [expr {$row_y(3) + [um 1.0]}]
+mcon $tie_x $tie_y
+square metal1 $tie_x $tie_y 30
+pin VSS $tie_x $tie_y down 2
+set right [expr {max($right, $x)}]
+set pair_right $x
+
+# PNP ARRAY AND MIM CAPACITOR
 # 7 x 7 pnp units: Q1 in the middle, the 24 units of Q2 around it, and a
-# ring of dummies with emitter, base and collector on VSS.
+# ring of dummies with emitter, base and collector on VSS. The array stands
+# right of the input pair, within its row. The MIM lies over the middle of
+# R3, R4 and R6, whose bodies carry no metal there.
 lassign $cap_table cap_name cap_w cap_l cap_top cap_bottom
 set cap_def [generate sky130_fd_pr__cap_mim_m3_1 [list w $cap_w l $cap_l]]
 lassign [bbox $cap_def] cx1 cy1 cx2 cy2
-set cap_x [expr {$gap - $cx1}]
-set cap_y [expr {$rail_width + [um 3.0] - $cy1}]
+set cap_x [expr {($block_x1 + $block_x2 - $cx1 - $cx2) / 2}]
+set cap_y [expr {$row_y(1) + ($block_h - $cy1 - $cy2) / 2}]
 place $cap_def $cap_x $cap_y $cap_name
 
 magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 scratch
 select cell scratch
 delete
-set array_x [expr {$cap_x + $cx2 + [um 6.0]}]
-set array_y 0
+set array_x [expr {$pair_right + [um 3.0]}]
+set array_y [expr {$row_y(3) + ($row_h(3) - 6 * $pnp_pitch - $pnp_size) / 2}]
 for {set i 0} {$i < 7} {incr i} {
     for {set j 0} {$j < 7} {incr j} {
         set px [expr {$array_x + $i * $pnp_pitch}]
@@ -830,9 +884,6 @@ foreach a $lines {
     rect metal1 [expr {$array_x + $a - 40}] [expr {$array_y + 35}] [expr {$array_x + $a + 40}] [expr {$array_top - 35}]
     rect metal1 [expr {$array_x + 35}] [expr {$array_y + $a - 40}] [expr {$array_end - 35}] [expr {$array_y + $a + 40}]
     foreach b $lines {mcon [expr {$array_x + $a}] [expr {$array_y + $b}]}
-}
-for {set i 0} {$i < 7} {incr i} {
-    via1 [expr {$array_x + [lindex $lines $i]}] [expr {$array_y + 75}]
 }
 
 # emitters
@@ -872,53 +923,6 @@ via1 [expr {$qx - 150}] $qy
 via2 [expr {$qx + 150}] $qy
 rect metal2 [expr {$qx - 194}] [expr {$qy - 48}] [expr {$qx + 198}] [expr {$qy + 48}]
 
-# ROW 1: RESISTORS
-set row_y(1) [expr {$array_top + $channel_height(0)}]
-set row_h(1) 0
-stack_plan
-foreach block $res_blocks {
-    set height [expr {$block eq "STACK" ? [stack_height] : [res_height $block]}]
-    set row_h(1) [expr {max($row_h(1), $height)}]
-}
-set row_y(2) [expr {$row_y(1) + $row_h(1) + $channel_height(1)}]
-# The load's halves stand about a common centre, above R3 and R4.
-set nmos_order [concat {MN3 0 MN4 0 MN4 1 MN3 1} [parts_of [lrange $nmos_row 2 end]]]
-set row_h(2) [row_height $nmos_order]
-set row_y(3) [expr {$row_y(2) + $row_h(2) + $channel_height(2)}]
-set ring_margin [um 1.5]
-set row_h(3) [expr {[row_height [parts_of $pair_row]] + 2 * $ring_margin}]
-set row_y(4) [expr {$row_y(3) + $row_h(3) + $channel_height(3)}]
-set row_h(4) [row_height [parts_of [concat $mirror_row $mirror_tail]]]
-set row_y(5) [expr {$row_y(4) + $row_h(4) + $channel_height(4)}]
-set row_h(5) [row_height [parts_of $cascode_row]]
-set row_y(6) [expr {$row_y(5) + $row_h(5) + $channel_height(5)}]
-set row_h(6) [row_height [parts_of $small_pmos_row]]
-set top_y [expr {$row_y(6) + $row_h(6) + $channel_height(6) + $rail_width}]
-set row_h(0) $array_top
-set row_y(0) 0
-
-set x 0
-foreach block $res_blocks {
-    if {$block eq "STACK"} {
-        set x [res_stack [expr {$x + $gap}] $row_y(1) 0 1]
-    } else {
-        set x [res_block $block [expr {$x + $gap}] $row_y(1) 0 1]
-    }
-}
-set right $x
-
-# ROWS 2 TO 5: MOS
-set x [mos_row $nmos_order $gap $row_y(2) 1 2]
-set right [expr {max($right, $x)}]
-set x [mos_row $pair_order [expr {$gap + $ring_margin}] [expr {$row_y(3) + $ring_margin}] 2 3 1]
-set x [expr {$x + $ring_margin}]
-tap_ring $gap $row_y(3) $x [expr {$row_y(3) + $row_h(3)}]
-set tie_x [expr {$gap + 29}]
-set tie_y [expr {$row_y(3) + [um 1.0]}]
-mcon $tie_x $tie_y
-square metal1 $tie_x $tie_y 30
-pin VSS $tie_x $tie_y down 2
-set right [expr {max($right, $x)}]
 # GA leaves the mirror at its left end, where MN6 and MP17 drain into the
 # same channel, so that it needs no trunk.
 set mirror_parts [concat [spread $mirror_row] [parts_of $mirror_tail]]
@@ -1026,6 +1030,13 @@ foreach net $local_nets {
 }
 
 # pnp and MIM connections
+set vx [expr {$array_x + [lindex $lines end]}]
+set vy [expr {$array_y + [lindex $lines end]}]
+via1 $vx $vy
+rect metal2 $vx [expr {$vy - 30}] $trunk_x(VSS) [expr {$vy + 30}]
+via2 $trunk_x(VSS) $vy
+lappend trunk_ys(VSS) $vy
+
 lassign [emitter 5 1] ex ey
 rect metal2 [expr {$ex - 100}] [expr {$ey - 100}] $trunk_x($q2_net) [expr {$ey + 100}]
 via2 $trunk_x($q2_net) $ey
