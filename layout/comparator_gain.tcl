@@ -172,8 +172,8 @@ lay::wire metal3 [list $output [list $x_cmp [lindex $output 1]]]
 lappend vias [list lay::via1 {*}$output] [list lay::via2 {*}$output]
 
 # INPUTS
-# INP joins the outer gates on metal3 over the pair. INF bridges the inner
-# gates on metal1 and rises on metal4 to the input filter.
+# INP joins the outer gates on metal3 over the pair. INN bridges the inner
+# gates on metal1 and leaves on metal3 just above INP.
 set inp_a [lay::gatevia M1A]
 set inp_b [lay::gatevia M1B]
 set y_inp [lindex $inp_a 1]
@@ -181,66 +181,11 @@ lay::wire metal3 [list [list [pin_x 0] $y_inp] $inp_b]
 lappend vias [list lay::via1 {*}$inp_a] [list lay::via2 {*}$inp_a] [list lay::via1 {*}$inp_b] [list lay::via2 {*}$inp_b]
 lassign $lay::part(M2A,gate) x1 y1 - y2
 lay::rect metal1 $x1 $y1 [lindex $lay::part(M2B,gate) 2] $y2
-set inf [lay::gatevia M2A]
-set x_inf [lindex $inf 0]
+set inn [lay::gatevia M2A]
 set y_inn [expr {$y_inp + 0.9}]
-lay::wire metal2 [list $inf [list $x_inf $y_inn]]
-lappend vias [list lay::via1 {*}$inf] [list lay::via2 $x_inf $y_inn] [list lay::via3 $x_inf $y_inn]
-
-# INPUT FILTER
-# RIN is a serpentine above the third row with CIN over its bars, both free
-# ends at the bottom. INN comes in on metal4 past the rails of the third row,
-# and INF reaches the top plate and the gates of M2 on metal4 alone.
-set rin_bars 22
-set rin_cell [lay::device res_high_po_0p35 l [format %.4f [expr {540.0 / $rin_bars}]] nx $rin_bars viagb 100]
-lassign [lay::bounds [lay::rects $rin_cell]] rx1 ry1 rx2 ry2
-lassign [lay::contact_rows $rin_cell] rin_ring rin_lowers rin_uppers
-set x_rin [expr {$x_o1 - ($rx1 + $rx2) / 2.0}]
-set y_rin [expr {$y_vdd_third + 1.0 - $ry1}]
-getcell $rin_cell child 0 0 parent [lay::um $x_rin] [lay::um $y_rin]
-for {set k 0} {$k < $rin_bars - 1} {incr k} {
-    set ends [expr {$k % 2 ? $rin_lowers : $rin_uppers}]
-    lassign [lindex $ends $k] ax1 ay1 ax2 ay2
-    lassign [lindex $ends [expr {$k + 1}]] bx1 by1 bx2 by2
-    lay::rect metal1 [expr {$x_rin + $ax1 - 0.03}] [expr {$y_rin + $ay1 - 0.03}] \
-        [expr {$x_rin + $bx2 + 0.03}] [expr {$y_rin + $ay2 + 0.03}]
-}
-lassign [lay::center [lindex $rin_lowers 0]] hx hy
-set inn_head [list [expr {$x_rin + $hx}] [expr {$y_rin + $hy}]]
-lassign [lay::center [lindex $rin_lowers end]] hx hy
-set inf_head [list [expr {$x_rin + $hx}] [expr {$y_rin + $hy}]]
-set y_heads [lindex $inn_head 1]
-lassign [lay::bounds [lay::rects $rin_cell]] - - - rin_top
-set rin_top [expr {$y_rin + $rin_top}]
-
-set cin_cell [lay::device cap_mim_m3_1 w 21 l 21]
-lassign [lay::bounds [lay::rects $cin_cell]] cx1 cy1 cx2 cy2
-lassign [lay::bounds [lay::rects $cin_cell metal3]] px1 py1 px2 py2
-set x_cin [expr {$x_o1 - ($cx1 + $cx2) / 2.0}]
-set y_cin [expr {$y_heads + 1.5 - $py1}]
-getcell $cin_cell child 0 0 parent [lay::um $x_cin] [lay::um $y_cin]
-lassign [lay::bounds [lay::rects $cin_cell mimcapcontact]] tx1 ty1 tx2 ty2
-set plate_y [expr {$y_cin + ($ty1 + $ty2) / 2.0}]
-
-foreach point [list $inn_head $inf_head] {
-    lappend vias [list lay::via1 {*}$point] [list lay::via2 {*}$point] [list lay::via3 {*}$point]
-}
-set x_inn [pin_x 1]
-lappend vias [list lay::via3 $x_inn $y_inn]
-lay::wire metal4 [list [list $x_inn $y_inn] [list $x_inn $y_heads] $inn_head]
-lay::wire metal4 [list $inf_head [list [lindex $inf_head 0] $plate_y] [list $x_o1 $plate_y]]
-lay::wire metal4 [list [list $x_inf $y_inn] [list $x_inf $plate_y]]
-
-# ring and bottom plate to the VSS rail of the third row, the plate through a
-# metal3 tab, since no via may lie under the MIM
-set x_vss [expr {[lindex $inn_head 0] + 2.5}]
-lassign [lay::bounds $rin_ring] - gy1 - gy2
-set y_ring [expr {$y_rin + ($gy1 + $gy2) / 2.0}]
-set y_plate [expr {$y_cin + $py1 - 0.5}]
-lay::rect metal3 [expr {$x_vss - 0.25}] [expr {$y_plate - 0.25}] [expr {$x_vss + 0.25}] [expr {$y_cin + $py1 + 0.3}]
-if {$x_vss < $x_cin + $px1 + 0.6} { set x_vss [expr {$x_cin + $px1 + 0.6}] }
-lay::wire metal2 [list [list $x_vss $y_vss_third] [list $x_vss $y_plate]]
-lappend vias [list lay::via1 $x_vss $y_ring] [list lay::via2 $x_vss $y_plate]
+lay::wire metal2 [list $inn [list [lindex $inn 0] $y_inn]]
+lay::wire metal3 [list [list [pin_x 1] $y_inn] [list [lindex $inn 0] $y_inn]]
+lappend vias [list lay::via1 {*}$inn] [list lay::via2 [lindex $inn 0] $y_inn]
 
 # BIAS AND CLAMP GATES
 # IBN, BOK and RV run on metal3 tracks between the mirror and the third row,
@@ -286,5 +231,4 @@ set gain_pins [list \
 set boxes {}
 foreach key [array names lay::part *,box] { lappend boxes $lay::part($key) }
 lassign [lay::bounds $boxes] bx1 by1 bx2 by2
-set gain_box [list [expr {[pin_x 8] - 0.5}] $by1 [expr {max($x_cmp, $x_rin + $rx2) + 0.5}] \
-    [expr {max($rin_top, $y_cin + $cy2) + 0.5}]]
+set gain_box [list [expr {[pin_x 8] - 0.5}] $by1 [expr {$x_cmp + 0.5}] [expr {$y_vdd_third + 0.5}]]
