@@ -205,3 +205,12 @@ model-tb:
 
 sweep-line: build $(PLOT_VENV)/ready
 	$(PLOT_PYTHON) doc/sweep_line.py
+
+# TRIM DRIFT
+# Long and outside CI: the code that each of 30 mismatch samples finds at tt_27C, held with the same
+# sample at 0 and 70 C, recorded in doc/trim_drift.md. The core's layout does not hold the trim yet,
+# so its schematic is simulated.
+.PHONY: trim-drift
+
+trim-drift: build
+	python3 doc/trim_drift.py --schematic
