@@ -12,25 +12,36 @@ module anilimit_model #(
     parameter real BUFFER_DELAY_RISE_NS     = 100.0,
     parameter real BUFFER_DELAY_FALL_NS     = 100.0,
     parameter real WAKE_US                  = 6.0,      // PD release to a valid VREF
+    parameter real VREF_STEP_MV             = 1.51,     // VREF step per trim code
     parameter int  HOLD_EDGES               = 9
 ) (
-    input  real  vdd,
-    input  logic pd,
-    input  logic clk,
-    input  logic rst_n,
-    output real  vref,
-    output real  tap,
-    output logic vref_valid,
-    output logic cmp,
-    output logic force_on,
-    output logic gate
+    input  real        vdd,
+    input  logic       pd,
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [4:0] trim,        // two's complement code, 0 is the untrimmed centre
+    output real        vref,
+    output real        tap,
+    output logic       vref_valid,
+    output logic       cmp,
+    output logic       force_on,
+    output logic       gate
 );
+
+    // TRIM
+    // A trim input that is not driven counts as code 0, as the level shifters read it without VCCD.
+    wire signed [4:0] code = (^trim === 1'bx) ? 5'sd0 : $signed(trim);
+    real vref_trimmed;
+
+    assign vref_trimmed = VREF_V + real'(code) * VREF_STEP_MV / 1000.0;
 
     // TRIP POINTS
     localparam real RISE_THRESHOLD_V = (COMPARATOR_OFFSET_MV + COMPARATOR_OVERDRIVE_MV) / 1000.0;
     localparam real FALL_THRESHOLD_V = (COMPARATOR_OFFSET_MV - COMPARATOR_OVERDRIVE_MV) / 1000.0;
-    localparam real UPPER_TRIP_V     = (VREF_V + RISE_THRESHOLD_V) / TAP_RATIO_CMP_LOW;
-    localparam real LOWER_TRIP_V     = (VREF_V + FALL_THRESHOLD_V) / TAP_RATIO_CMP_HIGH;
+    real upper_trip_v, lower_trip_v;
+
+    assign upper_trip_v = (vref_trimmed + RISE_THRESHOLD_V) / TAP_RATIO_CMP_LOW;
+    assign lower_trip_v = (vref_trimmed + FALL_THRESHOLD_V) / TAP_RATIO_CMP_HIGH;
 
     // REFERENCE
     // An unknown PD keeps the reference off. VREF is taken as valid WAKE_US after power-up and after
@@ -40,7 +51,7 @@ module anilimit_model #(
 
     assign #(WAKE_US * 1000.0, 0.0) vref_settled = reference_on;
     assign vref_valid = (vref_settled === 1'b1);
-    assign vref = reference_on ? VREF_V : 0.0;
+    assign vref = reference_on ? vref_trimmed : 0.0;
 
     // DIVIDER
     // R3 returns to CMP, so TAP steps up with CMP. The divider is open in power-down.

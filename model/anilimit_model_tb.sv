@@ -11,7 +11,9 @@ module anilimit_model_tb #(
     parameter real COMPARATOR_DELAY_FALL_US = 0.3,
     parameter real BUFFER_DELAY_RISE_NS     = 100.0,
     parameter real BUFFER_DELAY_FALL_NS     = 100.0,
-    parameter real WAKE_US                  = 6.0
+    parameter real WAKE_US                  = 6.0,
+    parameter real VREF_STEP_MV             = 1.5,
+    parameter int  TRIM_CODE                = -6      // the second sweep's code, 11010: sign set, not a palindrome
 );
 
     localparam realtime PERIOD      = 1000.0;
@@ -24,6 +26,7 @@ module anilimit_model_tb #(
     logic pd = 1'b0;
     logic clk = 1'b0;
     logic rst_n = 1'bx;
+    logic [4:0] trim = 5'd0;
 
     real  vref, tap;
     logic vref_valid, cmp, force_on, gate;
@@ -42,12 +45,14 @@ module anilimit_model_tb #(
         .COMPARATOR_DELAY_FALL_US(COMPARATOR_DELAY_FALL_US),
         .BUFFER_DELAY_RISE_NS(BUFFER_DELAY_RISE_NS),
         .BUFFER_DELAY_FALL_NS(BUFFER_DELAY_FALL_NS),
-        .WAKE_US(WAKE_US)
+        .WAKE_US(WAKE_US),
+        .VREF_STEP_MV(VREF_STEP_MV)
     ) dut (
         .vdd(vdd),
         .pd(pd),
         .clk(clk),
         .rst_n(rst_n),
+        .trim(trim),
         .vref(vref),
         .tap(tap),
         .vref_valid(vref_valid),
@@ -60,6 +65,9 @@ module anilimit_model_tb #(
     localparam real UPPER_TRIP_V = (VREF_V + (COMPARATOR_OFFSET_MV + COMPARATOR_OVERDRIVE_MV) / 1000.0) / TAP_RATIO_CMP_LOW;
     localparam real LOWER_TRIP_V = (VREF_V + (COMPARATOR_OFFSET_MV - COMPARATOR_OVERDRIVE_MV) / 1000.0) / TAP_RATIO_CMP_HIGH;
     localparam real MID_BAND_V   = (UPPER_TRIP_V + LOWER_TRIP_V) / 2.0;
+    localparam real CODED_SHIFT_V = TRIM_CODE * VREF_STEP_MV / 1000.0;
+    localparam real UPPER_CODED_V = UPPER_TRIP_V + CODED_SHIFT_V / TAP_RATIO_CMP_LOW;
+    localparam real LOWER_CODED_V = LOWER_TRIP_V + CODED_SHIFT_V / TAP_RATIO_CMP_HIGH;
 
     // CLOCK
     // Rising edges fall on whole microseconds.
@@ -162,7 +170,7 @@ module anilimit_model_tb #(
                         (valid_rose_at - pd_fell_at) / 1000.0, WAKE_US));
     endtask
 
-    real     upper_v, lower_v;
+    real     upper_v, lower_v, upper_coded_v, lower_coded_v;
     int      rises_before, falls_before, gate_falls_before;
     realtime tripped_at;
 
@@ -173,9 +181,9 @@ module anilimit_model_tb #(
         #1500 rst_n = 1'b1;
 
         // Trip points that the model carries
-        check(near(dut.UPPER_TRIP_V, UPPER_TRIP_V, 1.0e-9) && near(dut.LOWER_TRIP_V, LOWER_TRIP_V, 1.0e-9),
+        check(near(dut.upper_trip_v, UPPER_TRIP_V, 1.0e-9) && near(dut.lower_trip_v, LOWER_TRIP_V, 1.0e-9),
               $sformatf("the model carries trips of %.6f and %.6f V, expected %.6f and %.6f V",
-                        dut.UPPER_TRIP_V, dut.LOWER_TRIP_V, UPPER_TRIP_V, LOWER_TRIP_V));
+                        dut.upper_trip_v, dut.lower_trip_v, UPPER_TRIP_V, LOWER_TRIP_V));
 
         // Rail start-up and settling
         ramp(2.6, 20_000.0 - $realtime);
@@ -265,10 +273,42 @@ module anilimit_model_tb #(
         expect_release("PD during the restart");
         check(cmp === 1'b0 && gate === 1'b0, "shunt on after the restarts with the rail inside the band");
 
+        // Trim code: the sweep again at TRIM_CODE, set below the lower trip
+        #10_000;
+        ramp(2.6, 20_000.0);
+        trim = 5'(TRIM_CODE);
+        #10_000;
+        check(near(vref, VREF_V + CODED_SHIFT_V, 1.0e-9),
+              $sformatf("VREF %.6f V at code %0d, expected %.6f V", vref, TRIM_CODE, VREF_V + CODED_SHIFT_V));
+        rises_before = cmp_rises;
+        falls_before = cmp_falls;
+        ramp(3.4, 800_000.0);
+        upper_coded_v = vdd_at_cmp_rise;
+        ramp(2.6, 800_000.0);
+        lower_coded_v = vdd_at_cmp_fall;
+        check(cmp_rises - rises_before == 1 && cmp_falls - falls_before == 1,
+              $sformatf("CMP rose %0d and fell %0d times in the sweep at code %0d, expected once each",
+                        cmp_rises - rises_before, cmp_falls - falls_before, TRIM_CODE));
+        check(near(upper_coded_v, UPPER_CODED_V + SLOPE_V_NS * COMPARATOR_DELAY_RISE_US * 1000.0, TRIP_TOL_V),
+              $sformatf("upper trip %.6f V at code %0d, expected %.6f V and the comparator delay",
+                        upper_coded_v, TRIM_CODE, UPPER_CODED_V));
+        check(near(lower_coded_v, LOWER_CODED_V - SLOPE_V_NS * COMPARATOR_DELAY_FALL_US * 1000.0, TRIP_TOL_V),
+              $sformatf("lower trip %.6f V at code %0d, expected %.6f V and the comparator delay",
+                        lower_coded_v, TRIM_CODE, LOWER_CODED_V));
+
+        // A trim input that is not driven reads as code 0
+        trim = 5'bx;
+        #1;
+        check(near(vref, VREF_V, 1.0e-9) && near(dut.upper_trip_v, UPPER_TRIP_V, 1.0e-9),
+              $sformatf("VREF %.6f V with TRIM unknown, expected the code-0 %.6f V", vref, VREF_V));
+        trim = 5'd0;
+
         #10_000;
         $display("upper_v = %.6f", upper_v);
         $display("lower_v = %.6f", lower_v);
         $display("hyst_mv = %.4f", (upper_v - lower_v) * 1000.0);
+        $display("upper_coded_v = %.6f", upper_coded_v);
+        $display("lower_coded_v = %.6f", lower_coded_v);
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", unknowns);
         $display("failures = %0d", failures);

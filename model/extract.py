@@ -15,6 +15,8 @@ MODEL_SOURCES = [ROOT / "model/anilimit_model_tb.sv", ROOT / "model/anilimit_mod
 TESTBENCH = "anilimit_model_tb"
 
 CORE = "core"
+COMPARATOR = "comparator"
+COMPARATOR_INPUT = "inp"
 INPUT_NET = "tap"           # INP of the comparator, on the gates of M1
 MOVED_NET = "inp"
 INPUT_PAIR_WIDTH_UM = 20.0  # M1, 20/10 um, in fingers once extracted
@@ -32,6 +34,8 @@ WAKE_STOP = 130e-6
 WAKE_BAND = 0.01            # VREF within 1 % of its final value
 
 SOURCE_OHM = 117.6e3        # R1 || R2 || R3 of the divider, as seen from TAP
+STEP_CODE = -16             # the held run that sets the VREF step, T4 alone set
+TRIM_CODE = 15              # the second trip compared, T3 to T0 set, so the step is extrapolated
 STIMULUS_START = 50e-6
 FAST_RAMP_V_US = 65.0e-3
 FAST_SPAN_V = 0.1
@@ -58,29 +62,79 @@ def subcircuit(lines, name):
     return start, end
 
 
-def open_input(netlist):
-    """The extracted core with the gates of the input device M1 moved from TAP to a new port, so that a
-    run can drive the comparator's INP while the divider still hangs on TAP."""
-    if re.search(rf"(?i)(?<![\w.]){MOVED_NET}(?![\w.])", netlist):
-        raise ExtractError(f"the netlist already has a net named {MOVED_NET}")
-    lines = netlist.split("\n")
-    start, end = subcircuit(lines, CORE)
+def gate_width(lines, start, end, net):
+    """Total width of the NMOS gates on a net between two line numbers, refusing a PMOS there."""
     width = 0.0
     for n in range(start + 1, end):
         fields = lines[n].split()
-        if len(fields) < 6 or fields[0][0] not in "xX" or "fet" not in fields[5].lower() or fields[2].lower() != INPUT_NET:
+        if len(fields) < 6 or fields[0][0] not in "xX" or "fet" not in fields[5].lower() or fields[2].lower() != net:
             continue
         if "nfet" not in fields[5].lower():
-            raise ExtractError(f"{fields[0]} has its gate on {INPUT_NET} but is no NMOS")
+            raise ExtractError(f"{fields[0]} has its gate on {net} but is no NMOS")
         found = re.search(r"(?i)\bw=([\d.e+-]+)", lines[n])
         if not found:
             raise ExtractError(f"{fields[0]} has no width")
         width += float(found[1])
-        fields[2] = MOVED_NET
-        lines[n] = " ".join(fields)
     if not math.isclose(width, INPUT_PAIR_WIDTH_UM, rel_tol=1e-3):
-        raise ExtractError(f"the NMOS gates on {INPUT_NET} add up to {width:g} um, not M1's {INPUT_PAIR_WIDTH_UM:g} um")
+        raise ExtractError(f"the NMOS gates on {net} add up to {width:g} um, not M1's {INPUT_PAIR_WIDTH_UM:g} um")
+
+
+def open_input(netlist):
+    """The core with the comparator's INP moved from TAP to a new port, so that a run can drive the
+    comparator's input while the divider still hangs on TAP. In the flat extraction the gates of M1
+    move; in the schematic the comparator's instance does."""
+    lines = netlist.split("\n")
+    start, end = subcircuit(lines, CORE)
+    if re.search(rf"(?i)(?<![\w.]){MOVED_NET}(?![\w.])", "\n".join(lines[start:end + 1])):
+        raise ExtractError(f"the netlist already has a net named {MOVED_NET}")
+    instances = [n for n in range(start + 1, end) if lines[n].split() and lines[n].split()[0][0] in "xX"
+                 and lines[n].split()[-1].lower() == COMPARATOR]
+    if instances:
+        if len(instances) != 1:
+            raise ExtractError(f"the core holds {len(instances)} instances of {COMPARATOR}, not one")
+        low, high = subcircuit(lines, COMPARATOR)
+        ports = [port.lower() for port in lines[low].split()[2:]]
+        if COMPARATOR_INPUT not in ports:
+            raise ExtractError(f"the subcircuit {COMPARATOR} has no port {COMPARATOR_INPUT}")
+        gate_width(lines, low, high, COMPARATOR_INPUT)
+        fields = lines[instances[0]].split()
+        pin = 1 + ports.index(COMPARATOR_INPUT)
+        if fields[pin].lower() != INPUT_NET:
+            raise ExtractError(f"the comparator's {COMPARATOR_INPUT} is on {fields[pin]}, not {INPUT_NET}")
+        fields[pin] = MOVED_NET
+        lines[instances[0]] = " ".join(fields)
+    else:
+        gate_width(lines, start, end, INPUT_NET)
+        for n in range(start + 1, end):
+            fields = lines[n].split()
+            if len(fields) >= 6 and fields[0][0] in "xX" and "fet" in fields[5].lower() and fields[2].lower() == INPUT_NET:
+                fields[2] = MOVED_NET
+                lines[n] = " ".join(fields)
     lines[start] = f"{lines[start]} {MOVED_NET}"
+    return "\n".join(lines)
+
+
+# TRIM
+def trim_drive(code):
+    """T4 to T0 of the core at a trim code: each bit through 1 kohm, a set one from the rail and a
+    clear one from 0 V, as the trip testbench drives them."""
+    if not -16 <= code <= 15:
+        raise ExtractError(f"trim code {code} is outside -16 to 15")
+    word = code % 32
+    lines = ["vtrim trim_source 0 0"]
+    lines += [f"rtrim{bit} {'vdd' if word >> bit & 1 else 'trim_source'} t{bit} 1k" for bit in range(4, -1, -1)]
+    return "\n".join(lines)
+
+
+def coded(deck, code):
+    """A deck whose T4 to T0 drive lines, each at 0 V as in the trip testbench, are set to a code."""
+    lines = deck.split("\n")
+    drives = [n for n, line in enumerate(lines) if re.match(r"(?i)\s*rtrim[0-4]\s", line)]
+    wanted = [f"rtrim{bit} trim_source t{bit} 1k" for bit in range(4, -1, -1)]
+    if sorted(" ".join(lines[n].split()).lower() for n in drives) != sorted(wanted):
+        raise ExtractError("the deck does not drive T4 to T0 from trim_source through 1 kohm, one line each")
+    for n, line in zip(sorted(drives, key=lambda n: -int(lines[n].split()[0][-1])), trim_drive(code).split("\n")[1:]):
+        lines[n] = line
     return "\n".join(lines)
 
 
@@ -99,9 +153,9 @@ rla la vdd 1k
 rlb lb vdd 1k"""
 
 
-def held_deck(header, netlist, title, volts, restart=False):
-    """The core, buffer and switch on a rail ramped to a held level. The restart run powers the core
-    down for a while once it has settled."""
+def held_deck(header, netlist, title, volts, restart=False, code=0):
+    """The core, buffer and switch on a rail ramped to a held level, the trim at a code. The restart run
+    powers the core down for a while once it has settled."""
     on, off = PD_HIGH
     pd = f"""vpd pd_source 0 pwl(0 0 {on} 0 {on + 5e-9} {volts} {off} {volts} {off + 5e-9} 0)
 rpd pd_source pd 1k""" if restart else "vpd pd 0 0"
@@ -109,12 +163,13 @@ rpd pd_source pd 1k""" if restart else "vpd pd 0 0"
 .include "{header}"
 .include "{netlist}"
 
-* RAIL AND PD
+* RAIL, PD AND TRIM
 {held_rail(volts)}
 {pd}
+{trim_drive(code)}
 
 * DEVICE UNDER TEST
-xcore vdd 0 pd cmp core
+xcore vdd 0 pd cmp t4 t3 t2 t1 t0 core
 {SHUNT}
 
 .save v(vdd) v(xcore.tap) v(xcore.vref) v(cmp)
@@ -147,13 +202,14 @@ def comparator_deck(header, netlist, title, wave, stop, step, measures, extra=""
 * RAIL
 {held_rail(RAIL_COMPARATOR_V)}
 
-* INPUT
+* INPUT AND TRIM
 * INP is driven through the divider's own source resistance.
 vinp inp_source 0 pwl({wave})
 rinp inp_source inp {SOURCE_OHM}
+{trim_drive(0)}
 
 * DEVICE UNDER TEST
-xcore vdd 0 0 cmp inp core
+xcore vdd 0 0 cmp t4 t3 t2 t1 t0 inp core
 {SHUNT}
 {extra}
 .save v(vdd) v(inp) v(xcore.vref) v(cmp) {saves}
@@ -209,15 +265,15 @@ def slow_deck(header, netlist, centre, rising, falling):
     return comparator_deck(header, netlist, "comparator switching points on slow ramps", wave, stop, "0.1u", measures)
 
 
-def trip_deck(header, netlist):
+def trip_deck(header, netlist, code=0):
     """The trip testbench itself, with the configured models and cells in place of its own include,
-    so that the transistors' trip is the one that the trip row judges."""
+    so that the transistors' trip is the one that the trip row judges, and the trim at a code."""
     lines = TRIP_BENCH.read_text().split("\n")
     includes = [n for n, line in enumerate(lines) if re.match(r"(?i)\s*\.include\b", line)]
     if not includes:
         raise ExtractError(f"{TRIP_BENCH} includes no cells")
     body = [line for n, line in enumerate(lines[1:], 1) if n not in includes]
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body])
+    return coded("\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body]), code)
 
 
 # RUNS
@@ -273,7 +329,9 @@ def wake_time(path, release):
 
 
 def model_trips(folder, parameters):
+    """The model's upper and lower trips at code 0 and its upper trip at TRIM_CODE."""
     overrides = [f"-P{TESTBENCH}.{name}={value:.9g}" for name, value in parameters.items()]
+    overrides.append(f"-P{TESTBENCH}.TRIM_CODE={TRIM_CODE}")
     compiled = folder / "model.vvp"
     compiled.unlink(missing_ok=True)
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", TESTBENCH, *overrides,
@@ -285,10 +343,10 @@ def model_trips(folder, parameters):
         raise ExtractError(f"iverilog failed: {(build.stderr.strip() or 'exit code %d' % build.returncode).splitlines()[0]}")
     if run.returncode != 0:
         raise ExtractError(f"vvp exited with {run.returncode}")
-    found = values(run.stdout, ["upper_v", "lower_v", "checks", "failures"])
+    found = values(run.stdout, ["upper_v", "lower_v", "upper_coded_v", "checks", "failures"])
     if found["checks"] < 1 or found["failures"] != 0:
         raise ExtractError(f"the model's testbench reports {found['failures']:g} failures in {found['checks']:g} checks")
-    return found["upper_v"], found["lower_v"]
+    return found["upper_v"], found["lower_v"], found["upper_coded_v"]
 
 
 def within(name, value, limits):
@@ -318,6 +376,12 @@ def main():
             run["ratio"] = run["tap"] / run["rail"]
             within("VREF", run["vref"], VREF_RANGE)
             within("TAP/VDD", run["ratio"], RATIO_RANGE)
+
+        # Reference step from a held run at another code
+        stepped = simulate(folder, "step", held_deck(header, netlist, "reference at a trim code, rail below the lower trip",
+                                                     RAIL_CMP_LOW_V, code=STEP_CODE), ["vref", "tap", "cmp", "rail"])
+        within("VREF at the step's code", stepped["vref"], VREF_RANGE)
+        step_mv = (low["vref"] - stepped["vref"]) / -STEP_CODE * 1e3
 
         # Reference restart after PD
         restart = simulate(folder, "restart", held_deck(header, netlist, "reference restart after PD on a sagged rail", RAIL_WAKE_V, True),
@@ -351,26 +415,33 @@ def main():
             "BUFFER_DELAY_RISE_NS": fast["buffer_rise"] * 1e9,
             "BUFFER_DELAY_FALL_NS": fast["buffer_fall"] * 1e9,
             "WAKE_US": wake_us,
+            "VREF_STEP_MV": step_mv,
         }
         for name, value in parameters.items():
             if name not in ("COMPARATOR_OFFSET_MV", "COMPARATOR_OVERDRIVE_MV") and value <= 0:
                 raise ExtractError(f"{name} = {value:.4g}, not positive")
 
-        # Model and transistors on the same rail sweep
-        model_upper, model_lower = model_trips(folder, parameters)
+        # Model and transistors on the same rail sweep, at code 0 and at TRIM_CODE
+        model_upper, model_lower, model_coded = model_trips(folder, parameters)
         trip = simulate(folder, "trip", trip_deck(header, netlist), ["upper_v", "lower_v"])
+        trip_coded = simulate(folder, "trip_coded", trip_deck(header, netlist, TRIM_CODE), ["upper_v", "lower_v"])
     except (ExtractError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     difference = model_upper - trip["upper_v"]
+    coded_difference = model_coded - trip_coded["upper_v"]
     print(f"trip_error_v = {abs(difference):.6f}")
     print(f"trip_diff_mv = {difference * 1e3:.3f}")
+    print(f"trip_code_error_v = {abs(coded_difference):.6f}")
+    print(f"trip_code_diff_mv = {coded_difference * 1e3:.3f}")
     print(f"lower_diff_mv = {(model_lower - trip['lower_v']) * 1e3:.3f}")
     print(f"model_upper_v = {model_upper:.5f}")
     print(f"model_lower_v = {model_lower:.5f}")
     print(f"transistor_upper_v = {trip['upper_v']:.5f}")
     print(f"transistor_lower_v = {trip['lower_v']:.5f}")
+    print(f"model_upper_coded_v = {model_coded:.5f}")
+    print(f"transistor_upper_coded_v = {trip_coded['upper_v']:.5f}")
     for name, value in parameters.items():
         print(f"{name.lower()} = {value:.6g}")
     print(f"vref_line_mv = {(high['vref'] - low['vref']) * 1e3:.4f}")

@@ -51,6 +51,38 @@ def test_wrong_input_pair_is_refused(netlist, message):
         extract.open_input(netlist)
 
 
+SCHEMATIC = """* core of leaf schematics
+.subckt core VDD VSS PDH CMP T4 T3 T2 T1 T0
+xtrim VDD VSS VBG RT T4 T3 T2 T1 T0 VREF trim
+xcomparator VDD VSS TAP VREF IBN PDH CMP comparator
+xdivider VDD VSS CMP PDH TAP divider
+.ends core
+.subckt comparator VDD VSS INP INN IBN PDH CMP
+XM1 O1B INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=20 nf=1
+XM2 O1 INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=20 nf=1
+.ends
+"""
+
+
+def test_schematic_comparator_input_moves_to_its_own_port():
+    lines = extract.open_input(SCHEMATIC).split("\n")
+    assert lines[1].split()[-1] == "inp"
+    assert lines[3] == "xcomparator VDD VSS inp VREF IBN PDH CMP comparator"
+    assert lines[4] == "xdivider VDD VSS CMP PDH TAP divider"
+    assert lines[8] == SCHEMATIC.split("\n")[8]
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (SCHEMATIC.replace("VSS TAP VREF IBN", "VSS VREF TAP IBN"), "is on VREF, not tap"),
+    (SCHEMATIC.replace("W=20 nf=1\nXM2", "W=10 nf=1\nXM2"), "add up to 10"),
+    (SCHEMATIC.replace("VSS INP INN IBN", "VSS INA INN IBN"), "no port inp"),
+    (SCHEMATIC.replace("xdivider VDD", "xcomparator2 VDD VSS TAP VREF IBN PDH CMP comparator\nxdivider VDD"), "2 instances"),
+])
+def test_wrong_schematic_comparator_is_refused(netlist, message):
+    with pytest.raises(extract.ExtractError, match=message):
+        extract.open_input(netlist)
+
+
 # STIMULUS
 def test_ramps_cross_the_centre_at_the_given_slopes():
     wave, stop = extract.ramps(1.2, 0.01, 0.4e-3, 0.5e-3, 5e-6)
@@ -60,6 +92,56 @@ def test_ramps_cross_the_centre_at_the_given_slopes():
     assert (volts[2] - volts[1]) / (time[2] - time[1]) == pytest.approx(400.0)
     assert (volts[3] - volts[4]) / (time[4] - time[3]) == pytest.approx(500.0)
     assert stop == pytest.approx(time[-1])
+
+
+# TRIM DRIVE
+def test_trim_drive_sets_the_bits_of_a_code():
+    assert extract.trim_drive(15).split("\n")[1:] == [
+        "rtrim4 trim_source t4 1k", "rtrim3 vdd t3 1k", "rtrim2 vdd t2 1k", "rtrim1 vdd t1 1k", "rtrim0 vdd t0 1k"]
+    assert extract.trim_drive(-16).split("\n")[1:] == [
+        "rtrim4 vdd t4 1k", "rtrim3 trim_source t3 1k", "rtrim2 trim_source t2 1k", "rtrim1 trim_source t1 1k",
+        "rtrim0 trim_source t0 1k"]
+    assert extract.trim_drive(0).count("vdd") == 0
+
+
+@pytest.mark.parametrize("code", [16, -17])
+def test_trim_drive_refuses_a_code_out_of_range(code):
+    with pytest.raises(extract.ExtractError, match="outside"):
+        extract.trim_drive(code)
+
+
+DECK = """trip: test deck
+vtrim trim_source 0 0
+rtrim0 trim_source t0 1k
+rtrim1 trim_source t1 1k
+rtrim4 trim_source t4 1k
+rtrim2  trim_source  t2  1k
+rtrim3 trim_source t3 1k
+xcore vdd 0 0 cmp t4 t3 t2 t1 t0 core
+.end"""
+
+
+def test_coded_deck_drives_each_pin_from_its_own_bit():
+    lines = extract.coded(DECK, -11).split("\n")
+    assert lines[2:7] == ["rtrim0 vdd t0 1k", "rtrim1 trim_source t1 1k", "rtrim4 vdd t4 1k",
+                          "rtrim2 vdd t2 1k", "rtrim3 trim_source t3 1k"]
+    assert lines[7] == "xcore vdd 0 0 cmp t4 t3 t2 t1 t0 core"
+
+
+@pytest.mark.parametrize("deck", [
+    DECK.replace("rtrim2  trim_source  t2  1k\n", ""),
+    DECK.replace("rtrim3 trim_source t3 1k", "rtrim3 trim_source t3 1k\nrtrim3 trim_source t3 1k"),
+    DECK.replace("rtrim1 trim_source t1 1k", "rtrim1 trim_source t1 10k"),
+    DECK.replace("rtrim4 trim_source t4", "rtrim4 vdd t4"),
+])
+def test_coded_deck_refuses_other_drive_lines(deck):
+    with pytest.raises(extract.ExtractError, match="does not drive"):
+        extract.coded(deck, 3)
+
+
+def test_trip_testbench_runs_at_code_zero_unchanged():
+    deck = extract.trip_deck(Path("header.spice"), Path("cells.spice"))
+    assert "rtrim3 trim_source t3 1k" in deck and "vdd t3" not in deck
 
 
 # PRINTED VALUES
@@ -135,6 +217,10 @@ def test_model_passes_with_a_slow_reference(tmp_path):
     ("assign #(WAKE_US * 1000.0, 0.0) vref_settled", "assign vref_settled"),
     ("#(COMPARATOR_DELAY_RISE_US * 1000.0, COMPARATOR_DELAY_FALL_US * 1000.0)", "#(COMPARATOR_DELAY_FALL_US * 1000.0, 0.0)"),
     (".HOLD_EDGES(HOLD_EDGES)", ".HOLD_EDGES(7)"),
+    ("real'(code) * VREF_STEP_MV / 1000.0", "real'(code) * VREF_STEP_MV / 100.0"),
+    ("? 5'sd0 : $signed(trim)", "? 5'sd0 : $signed({1'b0, trim[3:0]})"),
+    ("? 5'sd0 : $signed(trim)", "? 5'sd0 : $signed({trim[0], trim[1], trim[2], trim[3], trim[4]})"),
+    ("(^trim === 1'bx) ? 5'sd0", "(^trim === 1'bx) ? 5'sd1"),
 ])
 def test_testbench_catches_a_slip_in_the_model(tmp_path, original, slip):
     text = MODEL.read_text()
