@@ -32,6 +32,8 @@ SOURCES = {
     "power": "extraction",
     "refloop": "extraction",
     "core_vref": "extraction",
+    "trim": "extraction",
+    "trimsearch": "extraction",
     "bandgap": "schematic",
     "comparator": "schematic",
     "divider": "schematic",
@@ -47,6 +49,7 @@ SOURCES = {
 GROUPS = [
     ("Regulation", ["trip", "reg", "power", "core_vref"]),
     ("Start-up", ["startup", "refloop"]),
+    ("Trim", ["trim", "trimsearch"]),
     ("Blocks", ["bandgap", "comparator", "divider", "buffer", "switch", "lshift"]),
     ("Model", ["model"]),
     ("Sequencer", ["seq", "seqreset", "seqflow"]),

@@ -1,6 +1,6 @@
 # anilimit
 
-anilimit is a hard macro for SKY130 that holds the rectified rail of an inductively powered sensor chip at 3.0 V. A comparator with hysteresis watches the rail through a composite divider against a Kuijk bandgap. When the rail rises past the upper trip, a tapered buffer turns on two triode NMOS switches that short both pickup-coil terminals to VSS, so the coil stops charging the rail. The load pulls the rail down to the lower trip and the switches open again. A power-down input forces the shunt on and removes all bias, and a small sequencer holds the shunt for 8 to 9 cycles of a 1 MHz clock after power-down, so the reference can restart before regulation resumes.
+anilimit is a hard macro for SKY130 that holds the rectified rail of an inductively powered sensor chip at 3.0 V. A comparator with hysteresis watches the rail through a composite divider against a Kuijk bandgap. When the rail rises past the upper trip, a tapered buffer turns on two triode NMOS switches that short both pickup-coil terminals to VSS, so the coil stops charging the rail. The load pulls the rail down to the lower trip and the switches open again. A power-down input forces the shunt on and removes all bias, and a small sequencer holds the shunt for 8 to 9 cycles of a 1 MHz clock after power-down, so the reference can restart before regulation resumes. A five-bit trim from the logic domain selects one of 32 taps of a resistor string in the reference as VREF, and reads 0, the untrimmed centre, without the logic supply.
 
 ```
             VDD (rail) ─────────────┬───────────────┬──────────────┐
@@ -108,14 +108,15 @@ Other targets:
 | `make plots` | the curves in `doc/`: regulation and wake-up at tt_27C, and the upper trip and hysteresis from 0 to 70 C at every process corner (matplotlib in a venv of its own) |
 | `make datasheet` | `doc/datasheet.md` and the results above from the last whole `make signoff` (`SIGNOFF_RUN=folder` reads a copy of one) |
 | `make sweep-line` | the whole limiter with the testbench coil retuned at carriers from 40 to 600 kHz at every corner, field 1.0 set again at each carrier, written to `doc/sweep_line.md` with `doc/sweep_line.png` (long, outside CI) |
+| `make trim-drift` | the trim search on 30 mismatch samples at tt_27C with each code held at 0 and 70 C, written to `doc/trim_drift.md` (long, outside CI) |
 | `make crossings` | every block testbench at the crossings of the specification's ranges, start-up ramps, short PD pulses and the trip sigma at the extreme corners, written to `doc/crossings.md` (long, outside CI) |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one xschem schematic a leaf: bandgap, comparator, divider, lshift, buffer, switch |
-| `spice/` | `core.spice` (reference, comparator, divider) and `anilimit.spice` (top level) |
+| `cells/` | one xschem schematic a leaf: bandgap, trim, comparator, divider, lshift, buffer, switch |
+| `spice/` | `core.spice` (reference, trim, comparator, divider) and `anilimit.spice` (top level) |
 | `layout/` | Magic Tcl that draws the core (`core.tcl`) from the reference, comparator and divider cells, the Netgen setup and the plot script |
 | `rtl/` | `sequencer.sv` |
 | `model/` | `anilimit_model.sv` (the real-number model), its self-checking testbench and `extract.py` (its parameter extraction, the `model` testbench) |
@@ -123,4 +124,4 @@ Other targets:
 | `benches/` | ngspice testbenches, the shared pickup-coil model, the sequencer's testbenches and the reference loop measurement |
 | `signoff/` | `anilimit.toml` (every locked row, kind models), `core.toml` (the drawn core, kind analog), the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `cases/`, and planted faults in `faults/` |
-| `doc/` | datasheet, design review, design notes, the crossings record and its generator, plots |
+| `doc/` | datasheet, design review, design notes, the crossings and trim drift records and their generators, plots |

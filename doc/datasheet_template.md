@@ -2,7 +2,7 @@
 
 {{generated}}
 
-anilimit is a hysteretic shunt limiter for the rectified rail of an inductively powered chip on SKY130. It regulates the rail between a lower trip near 2.95 V and an upper trip near 3.05 V by shorting both pickup-coil terminals to VSS through two triode NMOS switches. Nothing is trimmed, so every figure here is untrimmed.
+anilimit is a hysteretic shunt limiter for the rectified rail of an inductively powered chip on SKY130. It regulates the rail between a lower trip near 2.95 V and an upper trip near 3.05 V by shorting both pickup-coil terminals to VSS through two triode NMOS switches. A five-bit trim moves both trips. Every figure here is at trim code 0, the untrimmed centre, unless its row names the trim.
 
 ## Pins
 
@@ -15,6 +15,7 @@ anilimit is a hysteretic shunt limiter for the rectified rail of an inductively 
 | PD | input | VCCD | power-down, active high, asynchronous |
 | CLK | input | VCCD | 1 MHz sequencer clock |
 | RST_N | input | VCCD | asynchronous sequencer reset, active low |
+| TRIM4 to TRIM0 | input | VCCD | trim code, two's complement with TRIM4 as the sign, 0 is the untrimmed centre |
 
 ## Operation
 
@@ -22,12 +23,15 @@ In regulation the switches open at the lower trip and close at the upper trip, s
 
 At power-up with VCCD absent, both level shifters read 0, so the shunt is not forced and bias is not removed. The reference holds the comparator's bias off while its rail check fails, and the comparator holds CMP low until its bias has been present for a few microseconds and until the rail leaves its second stage enough headroom.
 
+The trim selects one of 32 taps of a resistor string at the top of the reference's RA branch and passes it to the comparator through a tree of transmission gates. Code 0 is tap 16, 15 steps below the reference's top node. No current of the reference flows through a switch, so the rail's effect on a switch does not reach VREF. Each code moves VREF by one step of the string and the upper trip by that step times the divider ratio. The step follows the reference's PTAT current, so it is smaller cold. The trim rows give the range and the order of the trips at each corner, and the trim search rows the trimmed sigma at typical.
+
 The reference pulls VREF above TAP until its loop closes, so the comparator cannot trip early on a rising rail. On the fastest ramps the reference is therefore still settling from above when the rail passes 2.4 V (the start-up rows give the error for 100 us and 35 us ramps).
 
 ## Host rules
 
 - PD must come from the VCCD domain. PD driven high while VCCD is absent gives Y = 1 at its level shifter, so the limiter is powered down although the logic supply is off.
 - CLK must run through the whole hold after PD, because the sequencer counts its edges. A stopped clock holds the shunt on.
+- TRIM must come from the VCCD domain. Each bit reads 0 while VCCD is absent, so a lost logic supply returns the limiter to its untrimmed trips.
 - RST_N must stay high from the moment PD is asserted until the hold after it has ended. PD wins over RST_N while PD is high, but RST_N asserted after PD falls ends the hold at once.
 
 ## Electrical characteristics
@@ -38,7 +42,7 @@ Every figure is taken from the sign-off run named at the top. Each corner column
 
 The column Source says what a figure was simulated on:
 
-- extraction: the whole-circuit testbenches (reg, wake, startup, pd, power), the trip testbench and the reference loop measurement run the drawn core (reference, comparator and divider) from its Magic extraction, {{extraction}}, with the level shifters, the buffer and the switches as schematics with estimated wire loads.
+- extraction: the whole-circuit testbenches (reg, wake, startup, pd, power), the trip and trim testbenches and the reference loop measurement run the drawn core from its Magic extraction, {{extraction}}, with the level shifters, the buffer and the switches as schematics with estimated wire loads.
 - schematic: a block testbench of one leaf (bandgap, comparator, divider, buffer, switch or level shifter) with its neighbours as loads.
 - model: the real-number model and its testbench.
 - logic: the sequencer in Icarus and in the stock OpenROAD flow on sky130hd.
