@@ -46,7 +46,7 @@ CROSSINGS = [
 ]
 
 BLOCK_BENCHES = ["bandgap", "comparator", "divider", "buffer", "switch", "lshift", "refloop",
-                 "trip", "startup", "pd", "power", "reg", "wake"]
+                 "trip", "trim", "startup", "pd", "power", "reg", "wake"]
 RAMPS = ["35u", "100u", "1m", "5m"]
 PD_WIDTHS = ["0.5u", "2u", "6u"]
 PD_STARTS = ["200.5u", "202.5u", "204.5u", "206.5u", "208.5u"]
