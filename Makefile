@@ -210,9 +210,8 @@ sweep-line: build $(PLOT_VENV)/ready
 
 # TRIM DRIFT
 # Long and outside CI: the code that each of 30 mismatch samples finds at tt_27C, held with the same
-# sample at 0 and 70 C, recorded in doc/trim_drift.md. The core's layout does not hold the trim yet,
-# so its schematic is simulated.
+# sample at 0 and 70 C, recorded in doc/trim_drift.md.
 .PHONY: trim-drift
 
 trim-drift: build
-	python3 doc/trim_drift.py --schematic
+	python3 doc/trim_drift.py
