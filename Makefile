@@ -170,6 +170,7 @@ REG_SIM     := signoff sim -j 1 $(CONFIG) reg --corner tt_27C
 WAKE_SIM    := signoff sim -j 1 $(CONFIG) wake --corner tt_27C
 TRIP_SIM    := signoff sim -j $(PLOT_JOBS) $(CONFIG) trip --corner tt_27C,ss_0C,ff_70C --at temp=0,27,70 \
                --samples 0 --out build/plots/trip
+TRIM_SIM    := signoff sim -j $(PLOT_JOBS) $(CONFIG) trim --corner tt_27C,ss_0C,ff_70C --out build/plots/trim
 
 plots: build $(PLOT_VENV)/ready
 	$(REG_SIM)
@@ -177,7 +178,9 @@ plots: build $(PLOT_VENV)/ready
 	$(TRIP_SIM)
 	$(PLOT_PYTHON) doc/plot_waves.py reg tt_27C --command "$(REG_SIM)"
 	$(PLOT_PYTHON) doc/plot_waves.py wake tt_27C --command "$(WAKE_SIM)"
+	$(TRIM_SIM)
 	$(PLOT_PYTHON) doc/plot_trip.py build/plots/trip --command "$(TRIP_SIM)"
+	$(PLOT_PYTHON) doc/plot_trim_code.py build/plots/trim --command "$(TRIM_SIM)"
 
 # DATASHEET
 # SIGNOFF_RUN may point at a copy of a whole run, for example one that CI kept.

@@ -105,7 +105,7 @@ Other targets:
 | `make model CORNER=tt_27C` | the real-number model's parameter runs on the extracted core, the model's trip sweep in Icarus and the transistors' own trip at one corner (the `model` testbench) |
 | `make model-tb` | the model's self-checking Icarus testbench (trips, hysteresis, hold and wake-up against its parameters, unknown outputs) |
 | `make seq` | the sequencer's self-checking testbench (`seq-bench`), its Icarus reset test (`seq-reset`) and its stock OpenROAD flow on sky130hd (`seq-flow`) |
-| `make plots` | the curves in `doc/`: regulation and wake-up at tt_27C, and the upper trip and hysteresis from 0 to 70 C at every process corner (matplotlib in a venv of its own) |
+| `make plots` | the curves in `doc/`: regulation and wake-up at tt_27C, the upper trip and hysteresis from 0 to 70 C at every process corner, and the upper trip against the trim code at the three corners (matplotlib in a venv of its own) |
 | `make datasheet` | `doc/datasheet.md` and the results above from the last whole `make signoff` (`SIGNOFF_RUN=folder` reads a copy of one) |
 | `make sweep-line` | the whole limiter with the testbench coil retuned at carriers from 40 to 600 kHz at every corner, field 1.0 set again at each carrier, written to `doc/sweep_line.md` with `doc/sweep_line.png` (long, outside CI) |
 | `make trim-drift` | the trim search on 30 mismatch samples at tt_27C with each code held at 0 and 70 C, written to `doc/trim_drift.md` (long, outside CI) |
