@@ -19,14 +19,14 @@ T {Tap k is k segments above RT, so VBG is tap 31. The RA branch current runs th
 and 31 segments equal 4 of the reference's 1.41 x 25.3 um units, so RA and the string still equal RB.} 0 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 40 -60 0 0 {name=RS[30:0]
 W=1.41
-L=2.41
+L=2.19
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 40 -90 0 1 {name=l1 sig_type=std_logic lab=VBG,TAP[30:1]}
 C {lab_pin.sym} 40 -30 0 1 {name=l2 sig_type=std_logic lab=TAP[30:1],RT}
 C {lab_pin.sym} 20 -60 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {1.41 x 2.41 um, 832 ohm each at tt_27C by an operating point, 4 of the reference's 6.45 k units over 31.
+T {1.41 x 2.19 um, 769 ohm each at tt_27C by an operating point, against 770 ohm for 4 units / 31.
 The units' width, so process and width bias track them. 1.51 mV a step at VREF, 3.7 mV at the rail.
 The heads are a larger share here and have their own temperature coefficient, so the string moves
 1.4 % against the units from 0 to 70 C, which is 0.1 % of RB.} 80 -45 0 0 0.15 0.15 {}

@@ -9,24 +9,8 @@ set mos_table {
     MN6  nfet 2    2   1 1 GA   X    S6
     MP7  pfet 2    2   1 1 GA   GA   VDD
     MP5  pfet 2    2   1 2 TAIL GA   VDD
-    MP8  pfet 2    2   1 15 VC8 GA   VDD
-    MC8  pfet 2    2   1 15 VBG GC   VC8
+    MP8  pfet 2    2   1 15 VBG GA  VDD
     MP9  pfet 2    2   1 4 IBS  GA   VDD
-    MPBO pfet 2    2   1 6 TB   GA   VDD
-    MP5R pfet 2    8   1 1 SNS  GA   VDD
-    MPS  pfet 2    8   1 1 SM   GA   VDD
-    MPSW pfet 2    0.5 1 1 TAIL SNSB TB
-    MPBS pfet 0.42 1   1 1 GS   PDH  VDD
-    MPB2 pfet 0.42 20  1 1 GB   GC   GS
-    MPB  pfet 0.42 20  1 1 GC   GC   GB
-    MNGD nfet 0.42 1   1 1 GC   PDH  VSS
-    MN6B nfet 0.5  2   1 1 GC   X    S6
-    MN3S nfet 0.42 4   1 1 SNS  D1   VSS
-    MNSP nfet 0.42 1   1 1 SNS  PDH  VSS
-    MPSI pfet 0.42 1   1 1 SNSB SNS  VDD
-    MNSI nfet 0.42 1   1 1 SNSB SNS  VSS
-    MNSD nfet 0.42 20  1 1 SM   SM   VSS
-    MNSM nfet 0.42 1   1 1 S    SM   VSS
     MP10 pfet 2    1   1 1 IBR  S    IBS
     MP26 pfet 2    1   1 1 IBN  ROKB IBR
     MP27 pfet 2    1   1 1 ROK  VBG VDD
@@ -41,7 +25,7 @@ set mos_table {
     MN14 nfet 1    4   1 1 S    VBG VSS
     MP25 pfet 0.42 1   1 1 SB   S    VDD
     MN25 nfet 0.42 1   1 1 SB   S    VSS
-    MP15 pfet 0.42 20  1 1 X    SB   VDD
+    MP15 pfet 0.42 4   1 1 X    SB   VDD
     MN24 nfet 0.42 10  1 1 VDD  S    D1
     MP20 pfet 0.42 1   1 1 PDB  PDH  VDD
     MN21 nfet 0.42 1   1 1 PDB  PDH  VSS
@@ -54,15 +38,15 @@ set mos_table {
 # A resistor row is: name w l segments start end. The chain starts at the
 # bottom of its first segment.
 set res_table {
-    RA 1.41 1179.2 44 A  RT
-    RB 1.41 1286.4 48 B  VBG
-    RC 1.41 187.6  7  E2 B
+    RA 1.41 1113.2 44 A  RT
+    RB 1.41 1214.4 48 B  VBG
+    RC 1.41 177.1  7  E2 B
     R3 0.69 955   12 VSS S3
     R4 0.69 955   12 VSS S4
     R6 0.69 1910  24 VSS S6
 }
 
-set cap_table {XCC 22.4 22.4 X VSS}      ;# name w l top bottom
+set cap_table {XCC 30 30 X VSS}      ;# name w l top bottom
 set emitter_nets {A E2}              ;# Q1, Q2
 
 # ROWS
@@ -71,11 +55,9 @@ set emitter_nets {A E2}              ;# Q1, Q2
 set res_blocks {{{R3 R4} R6} STACK}   ;# STACK holds RA, RB and RC
 set pair_row   {MP1 MP2}
 set pair_order {MP1 0 MP2 0 MP2 1 MP1 1}   ;# common centroid
-set mirror_row {MP7 MP5 MP8 MP9 MPBO}
-set mirror_tail {MP5R MPS}
-set cascode_row {MN6 MN6B MNGD MNSD MNSM MP17 MPBS MPB2 MPB MC8}
-set small_pmos_row {MP27 MP29 MP25 MP15 MP20 MPSI MPSW MP11 MP12 MP13 MP10 MP26}
-set nmos_row {MN3 MN4 MN3S MNSP MNSI MN24 MN14 MN28 MN29 MN30 MN31 MN25 MN21 MN16 MN18 MN19}
+set mirror_row {MP7 MP5 MP8 MP9}
+set small_pmos_row {MP27 MP29 MP25 MP15 MP20 MP17 MP11 MP12 MP13 MP10 MP26}
+set nmos_row {MN3 MN4 MN24 MN6 MN14 MN28 MN29 MN30 MN31 MN25 MN21 MN16 MN18 MN19}
 set ports {VDD VSS PDH VBG RT IBN}
 
 # SETUP
@@ -242,21 +224,15 @@ proc mos_cell {name {extra {}}} {
 }
 
 # Place a row of MOS parts with their lower edges at y and return the right
-# edge. With tie set, the left well tap of the first PMOS is joined on metal1
-# to its left stripe, which must carry the well's net, and the PMOS that follow
-# share its well, so they come last. Every NMOS gets metal1 on its left
-# substrate tap, tied down to VSS. With a common gate, the parts on that net
-# share one gate bar and a diode's drain rises straight into it.
+# edge. With tie set, the left well tap of the first part is joined on metal1
+# to its left stripe, which must carry the well's net. Every NMOS gets metal1
+# on its left substrate tap, tied down to VSS.
 proc mos_row {parts x y below above {tie 0} {common_gate {}}} {
     global mos
     set first 1
     set gate_points {}
-    set previous {}
     foreach {name index} $parts {
         lassign $mos($name) type w l nf count drain gate source
-        if {$previous ne {} && $previous ne $type} {set x [expr {$x + [um 2.0]}]}
-        set previous $type
-        set diode [expr {$common_gate ne {} && $drain eq [lindex $common_gate 0] && $gate eq $drain}]
         set extra {}
         if {$type eq "nfet"} {set extra {viagl 100}}
         set def [mos_cell $name $extra]
@@ -269,11 +245,7 @@ proc mos_row {parts x y below above {tie 0} {common_gate {}}} {
         foreach stripe $stripes {
             lassign $stripe sx sy1 sy2
             if {$k % 2 == 0} {set net $source} else {set net $drain}
-            if {$k % 2 == 1 && $diode} {
-                set strap [list [expr {$ox + $sx}] [expr {$oy + $sy2 - 60}]]
-            } else {
-                pin $net [expr {$ox + $sx}] [expr {$oy + $sy1 + 60}] down $below
-            }
+            pin $net [expr {$ox + $sx}] [expr {$oy + $sy1 + 60}] down $below
             incr k
         }
         set gates [columns $def polycont]
@@ -284,27 +256,23 @@ proc mos_row {parts x y below above {tie 0} {common_gate {}}} {
             rect metal1 [expr {$ox + $gx}] [expr {$gy - 23}] [expr {$ox + $hx}] [expr {$gy + 23}]
         }
         set middle [lindex $gates [expr {[llength $gates] / 2}]]
-        if {$common_gate eq {} || $gate ne [lindex $common_gate 0]} {
+        if {$common_gate eq {}} {
             pin $gate [expr {$ox + [lindex $middle 0]}] $gy up $above
         } else {
             lappend gate_points [expr {$ox + [lindex $middle 0]}] $gy
-        }
-        if {$diode} {
-            lassign $strap sx sy
-            rect metal1 [expr {$sx - 26}] $sy [expr {$sx + 26}] $gy
         }
         if {$type eq "nfet"} {
             lassign [lindex [columns $def {mvpsubdiffcont}] 0] tx ty1
             pin VSS [expr {$ox + $tx}] [expr {$oy + $ty1 + 60}] down $below
         }
-        if {$first && $tie && $type eq "pfet"} {
+        if {$first && $tie} {
             set tx [expr {$ox + [lindex [columns $def {mvnsubdiffcont}] 0 0]}]
             lassign [lindex $stripes 0] sx sy1 sy2
             set ym [expr {$oy + ($sy1 + $sy2) / 2}]
             mcon $tx $ym
             rect metal1 [expr {$tx - 27}] [expr {$ym - 30}] [expr {$ox + $sx}] [expr {$ym + 30}]
         }
-        if {$type eq "pfet"} {set first 0}
+        set first 0
         set x [expr {$ox + $bx2}]
     }
     if {$common_gate ne {}} {
@@ -750,8 +718,8 @@ proc res_stack {x y below above} {
 }
 
 # FLOORPLAN
-# Rows from the bottom: resistors, NMOS, input pair and pnp array, mirror,
-# cascode and GA drivers, small PMOS. Channel n lies above row n and holds metal2 tracks,
+# Rows from the bottom: pnp array and MIM, resistors, NMOS, input pair,
+# mirror, small PMOS. Channel n lies above row n and holds metal2 tracks,
 # with the tracks of pins from above in its upper half.
 set gap [um 2.0]
 set track_pitch [um 0.8]
@@ -762,7 +730,7 @@ set pnp_cell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
 
 # channel contents, counted from the tables before anything is placed
 proc channel_nets {} {
-    global mos res pair_row mirror_row mirror_tail cascode_row small_pmos_row nmos_row
+    global mos res pair_row mirror_row small_pmos_row nmos_row
     set c(0,down) {}; set c(0,up) {}
     foreach name [array names res] {
         lassign $res($name) w l segments start end
@@ -773,13 +741,11 @@ proc channel_nets {} {
     lappend c(1,up) VSS
     lappend c(1,down) VSS
     lappend c(2,down) VSS
-    lappend c(4,down) VSS
-    set rows [list 1 $nmos_row 2 $pair_row 3 [concat $mirror_row $mirror_tail] 4 $cascode_row 5 $small_pmos_row]
+    set rows [list 1 $nmos_row 2 $pair_row 3 $mirror_row 4 $small_pmos_row]
     foreach {below names} $rows {
         foreach name $names {
             lassign $mos($name) type w l nf parts d g s
-            if {$name ne "MP7"} {lappend c($below,down) $d}
-            lappend c($below,down) $s
+            lappend c($below,down) $d $s
             lappend c([expr {$below + 1}],up) $g
         }
     }
@@ -787,7 +753,7 @@ proc channel_nets {} {
     return [array get result]
 }
 array set channel [channel_nets]
-foreach ch {0 1 2 3 4 5 6} {
+foreach ch {0 1 2 3 4 5} {
     foreach half {up down} {
         if {![info exists channel($ch,$half)]} {set channel($ch,$half) {}}
     }
@@ -795,75 +761,21 @@ foreach ch {0 1 2 3 4 5 6} {
     set channel_height($ch) [expr {max([um 3.0], ($tracks + 1) * $track_pitch)}]
 }
 
-# ROW 1: RESISTORS
-set row_y(1) [expr {$rail_width + $channel_height(0)}]
-set row_h(1) 0
-stack_plan
-foreach block $res_blocks {
-    set height [expr {$block eq "STACK" ? [stack_height] : [res_height $block]}]
-    set row_h(1) [expr {max($row_h(1), $height)}]
-}
-set row_y(2) [expr {$row_y(1) + $row_h(1) + $channel_height(1)}]
-# The load's halves stand about a common centre, above R3 and R4.
-set nmos_order [concat {MN3 0 MN4 0 MN4 1 MN3 1} [parts_of [lrange $nmos_row 2 end]]]
-set row_h(2) [row_height $nmos_order]
-set row_y(3) [expr {$row_y(2) + $row_h(2) + $channel_height(2)}]
-set ring_margin [um 1.5]
-set row_h(3) [expr {[row_height [parts_of $pair_row]] + 2 * $ring_margin}]
-set row_y(4) [expr {$row_y(3) + $row_h(3) + $channel_height(3)}]
-set row_h(4) [row_height [parts_of [concat $mirror_row $mirror_tail]]]
-set row_y(5) [expr {$row_y(4) + $row_h(4) + $channel_height(4)}]
-set row_h(5) [row_height [parts_of $cascode_row]]
-set row_y(6) [expr {$row_y(5) + $row_h(5) + $channel_height(5)}]
-set row_h(6) [row_height [parts_of $small_pmos_row]]
-set top_y [expr {$row_y(6) + $row_h(6) + $channel_height(6) + $rail_width}]
-set row_h(0) $rail_width
-set row_y(0) 0
-
-set x 0
-foreach block $res_blocks {
-    if {$block eq "STACK"} {
-        set x [res_stack [expr {$x + $gap}] $row_y(1) 0 1]
-    } else {
-        set block_x1 [expr {$x + $gap}]
-        set block_h [res_height $block]
-        set x [res_block $block $block_x1 $row_y(1) 0 1]
-        set block_x2 $x
-    }
-}
-set right $x
-
-# MOS ROWS
-set x [mos_row $nmos_order $gap $row_y(2) 1 2]
-set right [expr {max($right, $x)}]
-set x [mos_row $pair_order [expr {$gap + $ring_margin}] [expr {$row_y(3) + $ring_margin}] 2 3 1]
-set x [expr {$x + $ring_margin}]
-tap_ring $gap $row_y(3) $x [expr {$row_y(3) + $row_h(3)}]
-set tie_x [expr {$gap + 29}]
-set tie_y [expr {$row_y(3) + [um 1.0]}]
-mcon $tie_x $tie_y
-square metal1 $tie_x $tie_y 30
-pin VSS $tie_x $tie_y down 2
-set right [expr {max($right, $x)}]
-set pair_right $x
-
-# PNP ARRAY AND MIM CAPACITOR
+# ROW 0: MIM CAPACITOR AND PNP ARRAY
 # 7 x 7 pnp units: Q1 in the middle, the 24 units of Q2 around it, and a
-# ring of dummies with emitter, base and collector on VSS. The array stands
-# right of the input pair, within its row. The MIM lies over the middle of
-# R3, R4 and R6, whose bodies carry no metal there.
+# ring of dummies with emitter, base and collector on VSS.
 lassign $cap_table cap_name cap_w cap_l cap_top cap_bottom
 set cap_def [generate sky130_fd_pr__cap_mim_m3_1 [list w $cap_w l $cap_l]]
 lassign [bbox $cap_def] cx1 cy1 cx2 cy2
-set cap_x [expr {($block_x1 + $block_x2 - $cx1 - $cx2) / 2}]
-set cap_y [expr {$row_y(1) + ($block_h - $cy1 - $cy2) / 2}]
+set cap_x [expr {$gap - $cx1}]
+set cap_y [expr {$rail_width + [um 3.0] - $cy1}]
 place $cap_def $cap_x $cap_y $cap_name
 
 magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 scratch
 select cell scratch
 delete
-set array_x [expr {$pair_right + [um 3.0]}]
-set array_y [expr {$row_y(3) + ($row_h(3) - 6 * $pnp_pitch - $pnp_size) / 2}]
+set array_x [expr {$cap_x + $cx2 + [um 6.0]}]
+set array_y 0
 for {set i 0} {$i < 7} {incr i} {
     for {set j 0} {$j < 7} {incr j} {
         set px [expr {$array_x + $i * $pnp_pitch}]
@@ -884,6 +796,9 @@ foreach a $lines {
     rect metal1 [expr {$array_x + $a - 40}] [expr {$array_y + 35}] [expr {$array_x + $a + 40}] [expr {$array_top - 35}]
     rect metal1 [expr {$array_x + 35}] [expr {$array_y + $a - 40}] [expr {$array_end - 35}] [expr {$array_y + $a + 40}]
     foreach b $lines {mcon [expr {$array_x + $a}] [expr {$array_y + $b}]}
+}
+for {set i 0} {$i < 7} {incr i} {
+    via1 [expr {$array_x + [lindex $lines $i]}] [expr {$array_y + 75}]
 }
 
 # emitters
@@ -923,20 +838,61 @@ via1 [expr {$qx - 150}] $qy
 via2 [expr {$qx + 150}] $qy
 rect metal2 [expr {$qx - 194}] [expr {$qy - 48}] [expr {$qx + 198}] [expr {$qy + 48}]
 
-# GA leaves the mirror at its left end, where MN6 and MP17 drain into the
-# same channel, so that it needs no trunk.
-set mirror_parts [concat [spread $mirror_row] [parts_of $mirror_tail]]
-set x [mos_row $mirror_parts $gap $row_y(4) 3 4 1 {GA 0}]
+# ROW 1: RESISTORS
+set row_y(1) [expr {$array_top + $channel_height(0)}]
+set row_h(1) 0
+stack_plan
+foreach block $res_blocks {
+    set height [expr {$block eq "STACK" ? [stack_height] : [res_height $block]}]
+    set row_h(1) [expr {max($row_h(1), $height)}]
+}
+set row_y(2) [expr {$row_y(1) + $row_h(1) + $channel_height(1)}]
+# The load's halves stand about a common centre, above R3 and R4.
+set nmos_order [concat {MN3 0 MN4 0 MN4 1 MN3 1} [parts_of [lrange $nmos_row 2 end]]]
+set row_h(2) [row_height $nmos_order]
+set row_y(3) [expr {$row_y(2) + $row_h(2) + $channel_height(2)}]
+set ring_margin [um 1.5]
+set row_h(3) [expr {[row_height [parts_of $pair_row]] + 2 * $ring_margin}]
+set row_y(4) [expr {$row_y(3) + $row_h(3) + $channel_height(3)}]
+set row_h(4) [row_height [parts_of $mirror_row]]
+set row_y(5) [expr {$row_y(4) + $row_h(4) + $channel_height(4)}]
+set row_h(5) [row_height [parts_of $small_pmos_row]]
+set top_y [expr {$row_y(5) + $row_h(5) + $channel_height(5) + $rail_width}]
+set row_h(0) $array_top
+set row_y(0) 0
+
+set x 0
+foreach block $res_blocks {
+    if {$block eq "STACK"} {
+        set x [res_stack [expr {$x + $gap}] $row_y(1) 0 1]
+    } else {
+        set x [res_block $block [expr {$x + $gap}] $row_y(1) 0 1]
+    }
+}
+set right $x
+
+# ROWS 2 TO 5: MOS
+set x [mos_row $nmos_order $gap $row_y(2) 1 2]
 set right [expr {max($right, $x)}]
-set x [mos_row [parts_of $cascode_row] $gap $row_y(5) 4 5 1]
+set x [mos_row $pair_order [expr {$gap + $ring_margin}] [expr {$row_y(3) + $ring_margin}] 2 3 1]
+set x [expr {$x + $ring_margin}]
+tap_ring $gap $row_y(3) $x [expr {$row_y(3) + $row_h(3)}]
+set tie_x [expr {$gap + 29}]
+set tie_y [expr {$row_y(3) + [um 1.0]}]
+mcon $tie_x $tie_y
+square metal1 $tie_x $tie_y 30
+pin VSS $tie_x $tie_y down 2
 set right [expr {max($right, $x)}]
-set x [mos_row [parts_of $small_pmos_row] $gap $row_y(6) 5 6 1]
+set mirror_parts [spread $mirror_row]
+set x [mos_row $mirror_parts $gap $row_y(4) 3 4 1 [list GA [expr {[lsearch $mirror_parts MP7] / 2}]]]
+set right [expr {max($right, $x)}]
+set x [mos_row [parts_of $small_pmos_row] $gap $row_y(5) 4 5 1]
 set right [expr {max($right, $x)}]
 set right [expr {max($right, $array_end)}]
 
 # CHANNELS
 # Track y for every net in every channel half.
-foreach ch {0 1 2 3 4 5 6} {
+foreach ch {0 1 2 3 4 5} {
     set base [expr {$row_y($ch) + $row_h($ch)}]
     set ceiling [expr {$base + $channel_height($ch)}]
     set k 1
@@ -969,10 +925,7 @@ dict for {net list} $groups {
 foreach net [concat $ports $row0_nets] {
     if {$net ni $trunk_nets} {lappend trunk_nets $net}
 }
-# GA stays off the trunks: its two tracks in the mirror's channel are joined
-# by a metal3 jog at their left end, so that it never crosses the block.
-set local_nets {GA}
-set trunk_nets [lsort [lmap net $trunk_nets {expr {$net in $local_nets ? [continue] : $net}}]]
+set trunk_nets [lsort $trunk_nets]
 set trunk_x0 [expr {$right + [um 3.0]}]
 set k 0
 foreach net $trunk_nets {
@@ -991,28 +944,12 @@ foreach p $pins {
 }
 
 # tracks
-foreach net $local_nets {
-    set x1 1e9
-    set x2 -1e9
-    dict for {key xs} $span {
-        if {[lindex [split $key ,] 2] ne $net} continue
-        set x1 [expr {min($x1, [tcl::mathfunc::min {*}$xs])}]
-        set x2 [expr {max($x2, [tcl::mathfunc::max {*}$xs])}]
-    }
-    set local_span($net) [list [expr {$x1 - [um 1.0]}] $x2]
-    set local_ys($net) {}
-}
 dict for {key xs} $span {
     lassign [split $key ,] ch direction net
     set ty $track_y($key)
     set xs [lsort -integer $xs]
     set x1 [lindex $xs 0]
     set x2 [lindex $xs end]
-    if {[info exists local_span($net)]} {
-        lassign $local_span($net) x1 x2
-        via2 $x1 $ty
-        lappend local_ys($net) $ty
-    }
     if {[info exists trunk_x($net)]} {
         set x2 $trunk_x($net)
         via2 $x2 $ty
@@ -1021,22 +958,7 @@ dict for {key xs} $span {
     rect metal2 [expr {$x1 - 30}] [expr {$ty - 30}] [expr {$x2 + 30}] [expr {$ty + 30}]
 }
 
-foreach net $local_nets {
-    set x [lindex $local_span($net) 0]
-    set ys [lsort -integer $local_ys($net)]
-    rect metal3 [expr {$x - 40}] [expr {[lindex $ys 0] - 48}] [expr {$x + 40}] [expr {[lindex $ys end] + 48}]
-    box values [expr {$x - 40}] [lindex $ys 0] [expr {$x + 40}] [expr {[lindex $ys 0] + 80}]
-    label $net c metal3
-}
-
 # pnp and MIM connections
-set vx [expr {$array_x + [lindex $lines end]}]
-set vy [expr {$array_y + [lindex $lines end]}]
-via1 $vx $vy
-rect metal2 $vx [expr {$vy - 30}] $trunk_x(VSS) [expr {$vy + 30}]
-via2 $trunk_x(VSS) $vy
-lappend trunk_ys(VSS) $vy
-
 lassign [emitter 5 1] ex ey
 rect metal2 [expr {$ex - 100}] [expr {$ey - 100}] $trunk_x($q2_net) [expr {$ey + 100}]
 via2 $trunk_x($q2_net) $ey

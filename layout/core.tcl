@@ -81,16 +81,16 @@ foreach entry [lay::labels bandgap] {
 }
 set x1 [expr {$bandgap_x + $bx1}]
 set y1 [expr {min($y1, $bandgap_y + $by1)}]
-set bandgap_top [expr {$bandgap_y + $by2}]
+set y2 [expr {max($y2, $bandgap_y + $by2)}]
 
 # TRIM
-# The trim stands on top of the reference, left-aligned with it and clear of
-# the trunks, its ports on its lower edge. VDD, VSS, VBG, RT and VREF drop to tracks of their own
+# The trim stands on top of the reference, left-aligned with it, its ports
+# on its lower edge. VDD, VSS, VBG, RT and VREF drop to tracks of their own
 # above the reference and run right to their columns, which rise to meet
 # them. The trim inputs are ports of the core where they are.
 set channel {VDD VSS VBG RT VREF}
 lassign [lay::bounds [lay::rects trim]] tx1 ty1 tx2 ty2
-set track_y0 [expr {$bandgap_top + 1.5}]
+set track_y0 [expr {$y2 + 1.5}]
 set trim_x [expr {$x1 - $tx1}]
 set trim_y [expr {$track_y0 + [llength $channel] * 0.8 + 1.0 - $ty1}]
 getcell trim child 0 0 parent [lay::um $trim_x] [lay::um $trim_y]
@@ -114,7 +114,7 @@ foreach entry [lay::labels trim] {
     lay::via2 $x $ty
     lay::via2 $cx $ty
 }
-set y2 [expr {max($y2, $trim_y + $ty2)}]
+set y2 [expr {$trim_y + $ty2}]
 
 # GUARD RINGS
 # A substrate tap around the whole core, and an n-well ring to VDD around

@@ -590,7 +590,7 @@ proc lay::jumper {a aside b bside} {
 
 # Orthogonal wires through a list of points, ends squared off by half the width
 proc lay::wire {layer points} {
-    set half [dict get {metal1 0.115 metal2 0.15 metal3 0.15 metal4 0.15} $layer]
+    set half [dict get {metal1 0.115 metal2 0.15 metal3 0.15} $layer]
     set previous ""
     foreach point $points {
         if {$previous ne ""} {

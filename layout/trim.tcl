@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # SIZES
 set segments 31
-set segment_l 2.41        ;# 1.41 wide, the reference's unit width
+set segment_l 2.19        ;# 1.41 wide, the reference's unit width
 set levels 5
 set pitch 3.8             ;# tree column, one PMOS and its ring with room for the taps
 set track 0.8
