@@ -42,12 +42,12 @@ rlb lb vdd 1k
 save v(vdd) v(cmp) v(drift_flag)
 
 * TARGET
-* The untrimmed mean of the upper trip at tt_27C, 3.0520 V, from the 30 samples of
-* signoff sim signoff/anilimit.toml trip --corner tt_27C --samples 30 on the extracted core (commit b23fd88).
+* The untrimmed mean of the upper trip at tt_27C, 3.0689 V, from the 30 samples of
+* signoff sim signoff/anilimit.toml trip --corner tt_27C --samples 30 on the extracted core (commit 8dfda98).
 * The nominal step only places the measurement windows; the sample's own step picks the code.
 * Three ramps a sample: the 30 samples of the search rows took 146 s of CPU on the schematic core
 * (signoff sim signoff/anilimit.toml trimsearch --corner tt_27C --samples 30 --schematic -j 2).
-let target_v = 3.0520
+let target_v = 3.0689
 let nominal_step_v = 3.775e-3
 let window_v = 0.03
 let runs = 0
