@@ -27,6 +27,7 @@ SOURCES = {
     "trip": "extraction",
     "reg": "extraction",
     "wake": "extraction",
+    "vccdloss": "extraction",
     "startup": "extraction",
     "pd": "extraction",
     "power": "extraction",
@@ -54,7 +55,7 @@ GROUPS = [
     ("Model", ["model"]),
     ("Sequencer", ["seq", "seqreset", "seqflow"]),
 ]
-POWERDOWN_BENCHES = ["pd", "wake"]
+POWERDOWN_BENCHES = ["pd", "wake", "vccdloss"]
 LOGIC_BENCHES = ["seq", "seqreset", "seqflow"]
 
 CURVES = [
