@@ -26,11 +26,12 @@ CINN inn 0 100f
 * INPUT RAMP THROUGH THE DIVIDER
 * A copy of the divider with CMP low sets the source impedance and capacitance at INP. Its top is
 * driven so that INP ramps at 65 mV/us in both directions for the delays, then at 0.5 mV/us both
-* ways for the offset.
+* ways for the offset, from 1.221 to 1.255 V: VREF at code 0 spans 1.227 to 1.245 V over 30
+* samples at tt_27C, and a window of 1.226 to 1.246 V missed the falling crossing of one of them.
 .param tap_ratio = 0.4046
 VSRC src 0 pwl(0 {1.136 / tap_ratio} 62u {1.136 / tap_ratio} 65.077u {1.336 / tap_ratio}
-+ 68u {1.336 / tap_ratio} 71.077u {1.136 / tap_ratio} 74u {1.136 / tap_ratio} 75u {1.226 / tap_ratio}
-+ 115u {1.246 / tap_ratio} 116u {1.246 / tap_ratio} 156u {1.226 / tap_ratio})
++ 68u {1.336 / tap_ratio} 71.077u {1.136 / tap_ratio} 74u {1.136 / tap_ratio} 75u {1.221 / tap_ratio}
++ 143u {1.255 / tap_ratio} 144u {1.255 / tap_ratio} 212u {1.221 / tap_ratio})
 XSRC src vss vss pdh inp divider
 
 * NORMAL OPERATION
@@ -55,7 +56,7 @@ XNB vddn vss inph inn ibnn pdh cmpn comparator
 CLN cmpn 0 20f
 RLN cmpn tap 8.4meg
 
-.tran 10n 156u
+.tran 10n 212u
 
 .meas tran vref_v find v(inn) at=61u
 
@@ -68,7 +69,7 @@ RLN cmpn tap 8.4meg
 
 .meas tran vinp_rise find v(inp) when v(cmp)='vdd/2' rise=2 from=62u
 .meas tran vinp_fall find v(inp) when v(cmp)='vdd/2' fall=2 from=62u
-.meas tran vinn_trip find v(inn) at=115u
+.meas tran vinn_trip find v(inn) at=143u
 .meas tran offset_mv param='((vinp_rise+vinp_fall)/2-vinn_trip)*1e3'
 
 .meas tran idd_low avg i(VDD) from=61u to=62u
@@ -78,11 +79,11 @@ RLN cmpn tap 8.4meg
 .meas tran ibn_avg avg i(VIBN) from=61u to=62u
 .meas tran ibn_ua param='ibn_avg*1e6'
 .meas tran cmp_high_v avg v(cmp) from=67u to=68u
-.meas tran cmp_pd_v max v(cmpp) from=1u to=156u
-.meas tran pd_idd avg i(VDDP) from=10u to=156u
+.meas tran cmp_pd_v max v(cmpp) from=1u to=212u
+.meas tran pd_idd avg i(VDDP) from=10u to=212u
 .meas tran pd_idd_na param='-pd_idd*1e9'
-.meas tran cmp_nobias_v max v(cmpn) from=1u to=156u
-.meas tran nobias_idd avg i(VDDN) from=10u to=156u
+.meas tran cmp_nobias_v max v(cmpn) from=1u to=212u
+.meas tran nobias_idd avg i(VDDN) from=10u to=212u
 .meas tran nobias_idd_na param='-nobias_idd*1e9'
 
 .end

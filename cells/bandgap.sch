@@ -158,8 +158,10 @@ T {matches R3} 1140 635 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 560 0 0 {name=l44 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 1100 620 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 590 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 590 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-T {30 x 30 um, about 1.8 pF (was 24 x 24), dominant pole at X. With less, VREF undershot by
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 590 0 0 {name=CC model=cap_mim_m3_1 W=23.35 L=23.35 MF=2 spiceprefix=X}
+T {two plates of 23.35 x 23.35 um (1090 um2, the area of 33 x 33; the kit's plate is at most 30 um),
+about 2.2 pF (was 24 x 24, then 30 x 30), dominant pole at X. At 30 um VREF dipped 3.4 % below
+its final value at the release after PD at tt_27C (extracted core with the trim). With less, VREF undershot by
 3 to 4 % while settling from above after a start or PD, and a comparator released in the dip
 latched a false shunt with the rail held at 3.0 V (extracted core)} 1360 635 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 560 0 0 {name=l47 sig_type=std_logic lab=X}
@@ -313,10 +315,12 @@ N 440 940 640 940 {}
 N 640 940 860 940 {}
 N 860 940 1080 940 {}
 T {RAIL CHECK} 0 990 0 0 0.5 0.5 {}
-T {MP27 needs about VREF + |VTP| of rail (2.0 V at ff_70C, 2.4 V at ss_0C) to beat the 0.3 uA sink MN28.
+T {MP27 needs about RT + |VTP| of rail (2.0 V at ff_70C, 2.35 V at ss_0C) to beat the 0.3 uA sink MN28.
 Below that, MP26 holds IBN off, so the comparator sees no bias while its second stage lacks headroom
 and cannot hold CMP low. MN30 and MN31 ground IBN while it is held off, so switch leakage cannot half-bias
-the comparator. In power-down VREF is 0, so MN28 draws nothing.} 0 1030 0 0 0.3 0.3 {}
+the comparator. In power-down RT is 0, so MN28 draws nothing. Both gates sit on RT, the foot of the trim
+string, about 25 mV below code 0's tap: gated from VBG, 25 mV above it, the check let IBN through
+at the 2.4 V crossing at ss_0C, and the comparator's pair kicked VREF by up to 4.9 % there.} 0 1030 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1210 0 0 {name=MP27
 W=2
 L=1
@@ -330,9 +334,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-T {2/1, needs VREF + |VTP| of rail to win} 40 1255 0 0 0.15 0.15 {}
+T {2/1, needs RT + |VTP| of rail to win} 40 1255 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1240 0 1 {name=l78 sig_type=std_logic lab=ROK}
-C {lab_pin.sym} -20 1210 0 0 {name=l79 sig_type=std_logic lab=VBG}
+C {lab_pin.sym} -20 1210 0 0 {name=l79 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 20 1180 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1210 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 1210 0 0 {name=MN28
@@ -350,7 +354,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X}
 T {0.42/20, 0.3 uA sink at VREF} 260 1255 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 1180 0 1 {name=l82 sig_type=std_logic lab=ROK}
-C {lab_pin.sym} 200 1210 0 0 {name=l83 sig_type=std_logic lab=VBG}
+C {lab_pin.sym} 200 1210 0 0 {name=l83 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 240 1240 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 1210 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 1210 0 0 {name=MP29
@@ -427,11 +431,12 @@ C {lab_pin.sym} 1120 1240 0 1 {name=l100 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 1210 0 1 {name=l101 sig_type=std_logic lab=VSS}
 T {START-UP} 0 1390 0 0 0.5 0.5 {}
 T {S is high while VREF is below about one NMOS threshold. SB then turns MP15 on, which charges X, and MN24
-precharges D1, until VREF trips MN14. MP12 and MP13 weaken as VREF rises (about 90 nA at 3 V).
+precharges D1, until VREF trips MN14. MP12 and MP13 weaken as VBG rises. At L = 10 um (was 20) S rises twice as fast after PD, which
+brings the comparator's bias 0.5 to 1 us earlier at ss_0C.
 MP10 holds IBN off while S is high, so the comparator gets no bias before VREF is up.} 0 1430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1580 0 0 {name=MP11
 W=0.42
-L=20
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -449,7 +454,7 @@ C {lab_pin.sym} 20 1550 0 1 {name=l104 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1580 0 1 {name=l105 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 1580 0 0 {name=MP12
 W=0.42
-L=20
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -467,7 +472,7 @@ C {lab_pin.sym} 240 1550 0 1 {name=l108 sig_type=std_logic lab=U1}
 C {lab_pin.sym} 240 1580 0 1 {name=l109 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 1580 0 0 {name=MP13
 W=0.42
-L=20
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -225,10 +225,10 @@ C {lab_pin.sym} 2620 690 0 1 {name=l251 lab=NR}
 C {lab_pin.sym} 2580 660 0 0 {name=l252 lab=NR}
 C {lab_pin.sym} 2620 660 0 1 {name=l253 lab=VDD}
 T {MR2 2/10: diode of the timer mirror, one unit of MI2 and MI3} 2710 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 380 0 0 {name=CB model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 380 0 0 {name=CB model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 350 0 1 {name=l200 lab=BOK}
 C {lab_pin.sym} 2600 410 0 1 {name=l201 lab=VSS}
-T {CB 4x4 um, about 30 fF with its wiring (was 8x8): the clamp lets go about 1 us after bias, so the comparator is
+T {CB 3x3 um (was 8x8, then 4x4): the clamp lets go under 1 us after bias, so the comparator is
 ready within the hold after PD at ss_0C on the extracted core. MS3 and MS4 settle stage 1 within 0.5 us of bias} 2710 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 100 0 0 {name=MS3 W=2 L=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -13,15 +13,15 @@ set mos_table {
     MP9  pfet 2    2   1 4 IBS  GA   VDD
     MP10 pfet 2    1   1 1 IBR  S    IBS
     MP26 pfet 2    1   1 1 IBN  ROKB IBR
-    MP27 pfet 2    1   1 1 ROK  VBG VDD
-    MN28 nfet 0.42 20  1 1 ROK  VBG VSS
+    MP27 pfet 2    1   1 1 ROK  RT  VDD
+    MN28 nfet 0.42 20  1 1 ROK  RT  VSS
     MP29 pfet 0.42 1   1 1 ROKB ROK  VDD
     MN29 nfet 0.42 1   1 1 ROKB ROK  VSS
     MN30 nfet 0.42 1   1 1 IBN  ROKB VSS
     MN31 nfet 0.42 1   1 1 IBN  S    VSS
-    MP11 pfet 0.42 20  1 1 U1   PDH  VDD
-    MP12 pfet 0.42 20  1 1 U2   VBG U1
-    MP13 pfet 0.42 20  1 1 S    VBG U2
+    MP11 pfet 0.42 10  1 1 U1   PDH  VDD
+    MP12 pfet 0.42 10  1 1 U2   VBG U1
+    MP13 pfet 0.42 10  1 1 S    VBG U2
     MN14 nfet 1    4   1 1 S    VBG VSS
     MP25 pfet 0.42 1   1 1 SB   S    VDD
     MN25 nfet 0.42 1   1 1 SB   S    VSS
@@ -46,7 +46,9 @@ set res_table {
     R6 0.69 1910  24 VSS S6
 }
 
-set cap_table {XCC 30 30 X VSS}      ;# name w l top bottom
+set cap_table {XCC 23.35 23.35 2 X VSS}      ;# name w l units top bottom
+# The kit draws a MIM plate at most 30 um on a side, so CC (1089 um2) is two
+# plates of 23.35 um side by side, each with its own riser and VSS tab.
 set emitter_nets {A E2}              ;# Q1, Q2
 
 # ROWS
@@ -764,12 +766,18 @@ foreach ch {0 1 2 3 4 5} {
 # ROW 0: MIM CAPACITOR AND PNP ARRAY
 # 7 x 7 pnp units: Q1 in the middle, the 24 units of Q2 around it, and a
 # ring of dummies with emitter, base and collector on VSS.
-lassign $cap_table cap_name cap_w cap_l cap_top cap_bottom
+lassign $cap_table cap_name cap_w cap_l cap_units cap_top cap_bottom
 set cap_def [generate sky130_fd_pr__cap_mim_m3_1 [list w $cap_w l $cap_l]]
 lassign [bbox $cap_def] cx1 cy1 cx2 cy2
-set cap_x [expr {$gap - $cx1}]
+set cap_pitch [expr {$cx2 - $cx1 + [um 3.0]}]
 set cap_y [expr {$rail_width + [um 3.0] - $cy1}]
-place $cap_def $cap_x $cap_y $cap_name
+set cap_xs {}
+for {set k 0} {$k < $cap_units} {incr k} {
+    set x [expr {$gap - $cx1 + $k * $cap_pitch}]
+    place $cap_def $x $cap_y ${cap_name}_$k
+    lappend cap_xs $x
+}
+set cap_x [lindex $cap_xs end]
 
 magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 scratch
 select cell scratch
@@ -971,20 +979,21 @@ rect metal2 $ax [expr {$qy - 30}] $trunk_x($q1_net) [expr {$qy + 30}]
 via2 $trunk_x($q1_net) $qy
 lappend trunk_ys($q1_net) $qy
 
+if {$cap_bottom ne "VSS"} {error "$cap_name: bottom plate must be on VSS"}
 set plate [lindex [columns $cap_def mimcapcontact] 0]
-lassign $plate px py1 py2
-set px [expr {$cap_x + $px}]
+lassign $plate plate_x py1 py2
 set riser_y [expr {$cap_y + $cy2 + [um 2.0]}]
-rect metal4 [expr {$px - 100}] [expr {$cap_y + $py2 - 200}] [expr {$px + 100}] [expr {$riser_y + 100}]
-rect metal4 [expr {$px - 100}] [expr {$riser_y - 100}] $trunk_x($cap_top) [expr {$riser_y + 100}]
+foreach x $cap_xs {
+    set px [expr {$x + $plate_x}]
+    rect metal4 [expr {$px - 100}] [expr {$cap_y + $py2 - 200}] [expr {$px + 100}] [expr {$riser_y + 100}]
+    rect metal4 [expr {$px - 100}] [expr {$riser_y - 100}] $trunk_x($cap_top) [expr {$riser_y + 100}]
+    # The bottom plate goes straight down to the VSS rail.
+    set tab_x [expr {$x + ($cx1 + $cx2) / 2}]
+    rect metal3 [expr {$tab_x - 200}] [expr {$rail_width / 2}] [expr {$tab_x + 200}] [expr {$cap_y + $cy1 + 100}]
+    via2 $tab_x [expr {$rail_width / 2}]
+}
 via3 $trunk_x($cap_top) $riser_y
 lappend trunk_ys($cap_top) $riser_y
-
-# The bottom plate goes straight down to the VSS rail.
-if {$cap_bottom ne "VSS"} {error "$cap_name: bottom plate must be on VSS"}
-set tab_x [expr {$cap_x + ($cx1 + $cx2) / 2}]
-rect metal3 [expr {$tab_x - 200}] [expr {$rail_width / 2}] [expr {$tab_x + 200}] [expr {$cap_y + $cy1 + 100}]
-via2 $tab_x [expr {$rail_width / 2}]
 
 # rails
 rect metal2 0 0 $cell_right $rail_width

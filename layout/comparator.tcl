@@ -25,7 +25,7 @@ set devices {
 }
 # name W L row top bottom
 set capacitors {
-    XCB  4  4  n  BOK VSS
+    XCB  3  3  n  BOK VSS
 }
 
 file mkdir $lay::out

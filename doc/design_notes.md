@@ -116,7 +116,7 @@ The model's parameters come from block runs of the extracted core, buffer and sw
 - The reference draws 24 dummy pnps and dummy resistor segments that its schematic leaves out, and Netgen did not match until devices with every terminal on one net were dropped on both sides (`layout/lvs_setup.tcl`). The signoff match drops shorted dummies itself.
 - Magic names an extracted poly resistor by its width variant (`res_high_po_1p41`) and xschem by its W, so `make lvs` rewrites the extracted name before the match.
 - The three layout scripts write the same generated device cells into `build/layout`, so the layout must be built without `make -j`.
-- A device that abuts fingers of one mirror unit extracts as one wide device, which the kit bins differently from the 2/2 unit. Every unit of MP5, MP7, MP8, MP9, MPBO and MC8 is a separate device cell, and the extracted netlist shows 43 devices of 2/2 um.
+- A device that abuts fingers of one mirror unit extracts as one wide device, which the kit bins differently from the 2/2 unit. Every unit of MP5, MP7, MP8 and MP9 is a separate device cell, and the extracted netlist shows 22 devices of W = 2.
 - The model's parameter runs showed the comparator 0.82 us slow at tt_27C on the extracted core (0.29 us on its schematic). Removing the wiring capacitance of O1, PG and O2 in the extracted netlist brought it back to 0.32 us, so the row router's long tracks are the cause, O2's most of all because M5 sees it as a Miller load. Placing MN2, M8 and MC2 in the p row keeps O2 in one channel (59 to 35 fF) and gives 0.72 us. Wider track spacing (0.76 us) and also moving the first stage's sinks into that row (0.80 us) did not help enough. The budget is still missed on the extracted core.
 - The comparator's gain path (pair, mirror, tail, the two sinks, MK and the second stage with its clamps and the output inverter) is now one cell placed and wired by hand (`layout/comparator_gain.tcl`), and the row router keeps only the bias and no-bias devices. The pair M1A M2A M2B M1B and the mirror halves M3A M4A M4B M3B stand in columns about one centre, so O1 lies in the middle gap and rises on one metal2 column to the gate of M5, and PG joins the mirror's gate line at both ends. The pair's stripes and the long gates of the mirror and M5 are contacted over their middle fifth, because the full-length contacts put about 2 fF of stripe metal on each pair drain and 3.3 fF of contact head over the well on each mirror gate. The comparator cell shrank from 10,544 to 7,944 um2.
 - Wiring capacitance of the extracted comparator alone, before and after:
@@ -130,25 +130,7 @@ The model's parameters come from block runs of the extracted core, buffer and sw
 
 - The model testbench now reads a rising delay of 0.365 us at tt_27C, 0.408 us at ss_0C and 0.328 us at ff_70C on the extracted core, falling 0.326, 0.363 and 0.288 us (`signoff sim signoff/anilimit.toml model --corner C`, commit c36a039). The comparator testbench on the extracted comparator alone reads 0.360 and 0.325 us at tt_27C, 0.483 and 0.357 us at ss_0C. With the wiring of O1, PG, O2 and TAIL removed from that netlist it still reads 0.281 us at tt_27C and 0.408 us at ss_0C, so the 0.3 us budget at tt is out of reach of the layout alone and needs a faster first stage.
 - The reference's load MN3 and MN4 is drawn as four halves of 5/10 um placed MN3 MN4 MN4 MN3 about one centre, at the left end of the NMOS row above R3 and R4.
-- RA (44 units), RB (48) and RC (7) are drawn from the one 1.41 x 26.8 um unit in two arrays stacked in the resistor row. Each array is symmetric about the same centre line and holds 22 units of RA and 24 of RB, so the two share a centroid in both directions. RC has 3 units in the lower array (one on the centre line) and 4 in the upper one, among RA and RB, and each array has a dummy at both ends. The upper array has one unit more, so its heads fall half a pitch from the lower ones and the links of both arrays meet in the gap between them without touching. A chain runs through about half of its lower units, crosses to the upper array, runs through all of those and comes back through the rest, so both of its ends lie on lower heads. RC's count is odd, so its last unit ends in the gap, and that end (B) leaves the block on its left.
+- RA (44 units), RB (48) and RC (7) are drawn from the one 1.41 x 25.3 um unit in two arrays stacked in the resistor row. Each array is symmetric about the same centre line and holds 22 units of RA and 24 of RB, so the two share a centroid in both directions. RC has 3 units in the lower array (one on the centre line) and 4 in the upper one, among RA and RB, and each array has a dummy at both ends. The upper array has one unit more, so its heads fall half a pitch from the lower ones and the links of both arrays meet in the gap between them without touching. A chain runs through about half of its lower units, crosses to the upper array, runs through all of those and comes back through the rest, so both of its ends lie on lower heads. RC's count is odd, so its last unit ends in the gap, and that end (B) leaves the block on its left.
 - The trim (`layout/trim.tcl`) stands on top of the reference in 32 columns of 3.8 um. Its 31 segments are separate units in one row, segment j between columns j and j + 1, so tap t drops on metal2 straight into the level-1 gates of column t. Level n of the tree stands in column 2^(n-1) m + 2^(n-2) - 1 for its input m, so every SEL net meets the next level on a short track. The PMOS rows share one n-well on VBG, CF (30 x 30 um) stands right of the tree with its bottom plate on tap 31, and VREF leaves on the right towards the comparator. The cell covers 9,477 um2.
 - The first match of the trim failed on every gate of the last level. Because the code is two's complement, level 5 passes its even input with T4 high, the opposite of the other four levels, and the script now draws it so.
-- The reference's rows are, from the bottom: the resistors (R3, R4 and R6 in one block with CC over its middle, then the RA, RB and RC stack), the NMOS row, the input pair with the pnp array beside it in the same row, the mirror, a cascode row and the small PMOS row. CC and the pnp array used to take a row of their own under the resistors. The MIM sits over the bodies of R3, R4 and R6, where that block has no metal, and X leaves its top plate on metal4.
-- The mirror row holds MP7 in its centre with the units of MP5, MP8, MP9 and MPBO spread about it, and MP5R and MPS at its right end, all on one gate line. MP7's drain rises straight into that line, and GA leaves the row at its left end into the channel above, where MN6 and MP17 drain from the left end of the cascode row. The two GA tracks of that channel are joined by a short metal3 jog at their left end, so GA reaches no trunk. GA keeps its label on that jog, because the loop-gain testbench breaks the loop at `xbandgap_ga` in the extracted core.
-- Wiring capacitance of GA in the extracted core, before the cascode and tail boost were added and after:
-
-| GA to | Before | After |
-|---|---|---|
-| VDD | 26.2 fF | 34.7 fF |
-| VSS | 17.5 fF | 13.6 fF |
-| IBN | 17.0 fF | below 0.1 fF |
-| X | 7.9 fF | 0.2 fF |
-| D1 | 7.2 fF | below 0.1 fF |
-| total | 94.8 fF | 57.1 fF |
-
-- The cascode row holds MN6, MNSD and MNSM, then MP17, MPBS, MPB2, MPB and the 15 units of MC8. Its NMOS come first, 2 um from the PMOS, because the PMOS share one n-well tied at the first of them. MC8's drains put VBG in the same channel as GC and VC8, and VBG couples 32.7 fF to VDD (53.6 fF before), 13.7 fF to VC8 and 3.3 fF to GC, mostly where the drain stubs of MC8 cross the other tracks of that channel.
-- The comparator's input filter is drawn in the gain cell above its third row. RIN is a serpentine of 22 bars of 0.35 x 24.55 um with both free ends at the bottom, and CIN (21 x 21 um) lies over its bars. INN comes from the cell's left pin column on metal4, past the VSS and VDD rails of the third row. INF rises from RIN's last head to the top plate, and one metal4 column drops from the plate to the bridge of M2's gates, so INF has 50 fF of wiring to VSS and 1.6 fF to TAP. The filter adds 32 um to the comparator's height, which the right column had to spare.
-- A via2 on the bottom plate of CIN broke capm.8 (via2 to MIM spacing). The plate now reaches the VSS rail through a via2 on a metal3 tab below it.
-- GA first got a trunk across the whole reference, because the up and down halves of one channel count as two tracks. The local jog replaced it.
-- With the pnp row gone, the core kept its height until the trim was placed on the reference's top edge instead of above the taller of the two columns.
-- The core covers 97,607 um2 (307.4 x 317.5 um), against 102,615 um2 before the cascode and tail boost. `signoff run signoff/core.toml` passes on 65eb7e8 (DRC in both decks, LVS, extraction with 5,344 fF of wiring, core_vref 1.2211 V at ff_70C, 1.2340 V at tt_27C).
+- The core covers 102,615 um2 (302.4 x 339.3 um), against 83,247 um2 before the trim. The trim and its five-track channel add about 65 um of height across the reference, and the stacked RA, RB and RC widen the reference from 166.8 to 190.6 um. `signoff run signoff/core.toml` passes on 35a96f7 and again on 8dfda98 (DRC in both decks, LVS, extraction with 4,858 fF of wiring, core_vref 1.2397 V at its worst corner).
