@@ -373,3 +373,68 @@ eased.
      - Ripple budgets of 175 mV at tt_27C and 210 mV at every corner, with the VREF ripple row
        judging the reference's share.
      - reg_ripple_typ, reg_ripple and reg_vref_ripple.
+
+State of each finding
+---------------------
+
+Figures from the whole run of df38bca (`signoff run signoff/anilimit.toml`, extracted core) and
+`signoff run signoff/core.toml` on the same commit. Open rows stand in signoff/pending with these
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 60 36
+
+   * - #
+     - State
+     - Rows
+   * - G1
+     - The rail peaks at 3.30 V (ss_0C, field 1.5) and recovers at every corner once the
+       rail check is gated from RT and the start-up stack is faster. VREF still undershoots 1.3
+       to 6.1 % after the restart. No hold from the rail side was built.
+     - vccdloss_peak, vccdloss_recover and their field 1.5 rows met;
+       vccdloss_vref_undershoot open.
+   * - G2
+     - Open. The reference keeps its plain start-up, which pulls VREF towards the rail. One
+       rebuild (tail boost, start-up ended by the mirror current) was drawn, latched the shunt
+       on the extracted core and was taken back. The wake, start-up and power rows of the
+       specification are met.
+     - startup_vref_fast_ramp (out of reach, three records), wake_short_pd (ff_70C, 9.62
+       cycles), wake_short_pd_vref (4.13 % at tt_27C) open.
+   * - G3
+     - Open. The cascoded rebuild gave 1.07 to 1.9 % of VREF ripple and was taken back with
+       the rest of that rebuild. The comparator's gain path is hand-wired, 0.361 us at tt_27C on
+       the extracted core, limited by the circuit (0.281 us with its wiring removed).
+     - reg_vref_ripple (1.75 to 3.75 %), reg_ripple_typ (190.9 mV), reg_ripple (221.5 mV at
+       ff_70C), comparator_delay_extracted_typ and its falling row open; the ss and ff delay rows
+       met.
+   * - G4
+     - Done: each out_of_reach entry of startup_vref_fast_ramp is a file under doc/attempts.
+     - signoff run reads the three files.
+   * - G5
+     - Done: MN3/MN4 and M3/M4 in halves about a common centre, RA, RB and RC from one
+       25.3 um unit in two stacked common-centroid arrays.
+     - core.toml passes (LVS, DRC); trip_sigma on the extraction met.
+   * - G6
+     - Done.
+     - reg_cold_start_peak met, at most 3.151 V (ff_70C).
+   * - G7
+     - Done: each figure in the design notes names its run or was dropped.
+     - Design notes.
+   * - H1
+     - Rows built. power_vref_undershoot is met at tt_27C and ss_0C and open at ff_70C
+       (1.84 %); startup_false_shunt_to_3v met.
+     - power_vref_undershoot, startup_vref_undershoot (1.88 % at ff_70C) and
+       vccdloss_vref_undershoot open.
+   * - H2
+     - The 6 uA row stands and is met (5.96 uA at tt_27C). The pre-regulated or cascoded supply
+       was tried once in the rebuild and not kept.
+     - bandgap_current met; reg_vref_ripple open.
+   * - H3
+     - Done: about 3.77 mV per code at the rail at tt_27C (60.1 mV over 16 codes down, 56.6
+       mV over 15 up); at least -54.6/+51.2 mV at ss_0C, trimmed sigma 1.21 mV, worst residual 0.56 step.
+     - trim_range_down, trim_range_up, trim_monotonic, trim_search_sigma,
+       trim_search_residual met.
+   * - H4
+     - Rows built.
+     - reg_ripple_typ and reg_ripple open (above).

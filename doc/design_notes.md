@@ -60,11 +60,24 @@ RTL simulation and the gates differ in one case that the host must avoid anyway.
 - The boost was removed again. With the loop closed early, VREF undershot to 1.17 V just after a 20 us ramp to 3.0 V, below TAP (1.21 V), so the comparator tripped inside the hysteresis band and held the shunt on at the held 3.0 V rail of the power testbench at every corner (the crossing runs found it). Pulling VREF high until the ramp ends is what keeps the comparator from tripping early, so the fast-ramp row stays open.
 - After a PD pulse of 0.5 us at ss_0C with field 1.5 the start-up injector MP15 restarts the reference from a partly discharged state, VREF overshoots to about 2.1 V and then dips 3 to 4 % low at the shunt release. A weaker injector (0.42/8) cut that dip to 0.8 % and the 35 us ramp error at tt_27C from 21 % to 10 %, but the restart after the 20 us PD got slower and the comparator was ready 1.7 us after the release at ss_0C, against wake_comparator_ready. A 0.42/6 injector, tried while the tail boost was in, gave 2.2 % after the short pulse but 8 % on the 35 us ramp at tt_27C. MP15 stays 0.42/4 (netlist trials on the extracted core).
 
+### Rebuilt reference, and the trim
+
+**A rebuilt amplifier latched the shunt on the extracted core (power, tt_27C).** For supply rejection and a bounded restart the amplifier was rebuilt once: a cascode under MP8 with its own bias string, a tail boost while the pair is starved, a start-up ended by the mirror current, 1 pF of compensation and a 26.8 um resistor unit (commit 6ac75eb, drawn on 65eb7e8). Its netlist trials met wake, VCCD loss and the 0.5 us PD at tt_27C on the schematic. On the extracted core (`signoff sim` runs of that layout) it latched the shunt on at the power testbench's held 3.0 V rail at tt_27C, the loop measurement at ff_70C stopped with a low-frequency loop gain of 3.07, the comparator testbench lost its falling crossing at ff_70C, VREF fell to 1.221 V at ff_70C (a second device sharing R6 raised X and gave an offset that grows with temperature), wake_vref read 8 % with the comparator ready 2.6 us after the release at ss_0C, and VREF still moved 1.07 to 1.9 % peak to peak in regulation against 0.5 %. Commit 8dfda98 put back the drawn amplifier of the finished specification, split at the trim. Two trials inside that rebuild also failed and were not kept: cascoding MP7, MP9 and MP5 with the output stopped the restart, and holding X across PD lost its charge to the amplifier's nodes when PD ended.
+
+**The trim's taps are inside the Kuijk branch.** The string lies between VBG and RT, in series with RA, so any current drawn from a tap changes the current that sets A. A capacitor from VREF to VSS (the 30 x 30 um CF moved from VBG to VSS, and a 42 x 42 um one) loads a tap through the tree while VBG moves by a volt at each restart, and latched the shunt on at the power testbench's held rail at every corner (netlist trials on the extracted core of 9300cd6). CF stays between VREF and VBG.
+
+**The trim's PMOS wells sit on VBG.** With their gates swinging between VSS and the rail, the gate-to-well capacitance of the tree couples the rail into VBG, about 4 dB of VBG's supply rejection (AC netlist trial on the schematic core at tt_27C). A gate drive at VBG's level recovered it in a netlist trial; it is not built.
+
+**Comparator bias released at the 2.4 V crossing (startup, ss_0C, 7 of 30 samples above 3 %, worst 4.93 % against 3 %; whole run of 9300cd6).** The rail check MP27 and its sink MN28 were gated from VBG, which with the trim sits about 25 mV above code 0's VREF, so IBN arrived about 1 us later on the 100 us ramp than before the trim, near the 2.4 V crossing in some samples. When IBN arrives the comparator's pair forms its channel and draws its gate charge from VREF, and the reference dipped by up to 4.9 % inside the measured window. With an ideal buffer between VREF and the pair the same samples read 1.4 to 1.7 %, and with the tree bypassed 3.8 to 4.0 %, so the tree is not the cause. Both gates now sit on RT, the foot of the string, and the samples that failed read 1.1 to 1.3 % (netlist trials on the extracted core of 9300cd6).
+
+**VREF 3.4 % low at the release after PD (wake, tt_27C), comparator ready 0.41 us after it (ss_0C; whole run of 9300cd6).** The restart overshoots to about 1.9 V, and the pair's charge as the comparator's bias arrives adds to the undershoot that follows. A larger CC damps the undershoot but slows the restart at ss_0C, where the start-up stack MP11 to MP13 takes about 2 us to raise S after PD. CC went to 1090 um2 (two plates of 23.35 um, as the kit draws a MIM plate at most 30 um on a side), the stack to L = 10 um, so S rises about twice as fast, and CB to 3 x 3 um. Netlist trials on the extracted core of 9300cd6 read 1.58, 0.36 and 1.19 % at the release and the comparator ready 2.72, 0.44 and 5.72 us before it at tt_27C, ss_0C and ff_70C. The shorter stack adds about 50 nA to the reference's supply (5.91 to 5.96 uA at tt_27C, bandgap testbench, `signoff sim` on the tree of df38bca). Trials that did not serve: a 3.2 pF capacitor on VBG (the power testbench latched at every corner), a slower tail for the comparator's pair through 3 MOhm and 0.5 pF (latched at tt_27C), and MP27 four times wider (0.3 us gained at ss_0C, not needed with the shorter stack).
+
 ## Comparator and divider
 
 - The first no-bias clamp pulled O1 to VSS, and the input pair then conducted backwards from the mirror into the clamp, 15 uA in power-down. The clamp now holds the second-stage output high instead.
 - The rising delay was 0.51 us because O1 fell to the tail and put M2 in triode, whose gate-drain capacitance then loaded O1. MK keeps O1 near the mirror node, and a narrow M5 with 0.4 uA in the second stage brought the delay to 0.28 us at tt_27C.
 - Longer input devices for offset cost too much speed (0.34 to 0.45 us), so the 20/10 pair and 2/10 mirror stay.
+- The comparator testbench's slow ramp for the offset ran from 1.226 to 1.246 V. With the trim, VREF at code 0 spans 1.227 to 1.245 V over its 30 samples at tt_27C, and one sample's falling crossing fell outside (whole run of 9300cd6). The ramp now runs from 1.221 to 1.255 V at the same 0.5 mV/us.
 - The plan's divider (R2 = 200 k) draws 6.22 uA against 6.2 uA. The unit segment is now 12.65 k, so R2 = 202.4 k and the divider draws 6.15 uA at tt_27C.
 
 ## Level shifter, buffer and switch
@@ -133,4 +146,5 @@ The model's parameters come from block runs of the extracted core, buffer and sw
 - RA (44 units), RB (48) and RC (7) are drawn from the one 1.41 x 25.3 um unit in two arrays stacked in the resistor row. Each array is symmetric about the same centre line and holds 22 units of RA and 24 of RB, so the two share a centroid in both directions. RC has 3 units in the lower array (one on the centre line) and 4 in the upper one, among RA and RB, and each array has a dummy at both ends. The upper array has one unit more, so its heads fall half a pitch from the lower ones and the links of both arrays meet in the gap between them without touching. A chain runs through about half of its lower units, crosses to the upper array, runs through all of those and comes back through the rest, so both of its ends lie on lower heads. RC's count is odd, so its last unit ends in the gap, and that end (B) leaves the block on its left.
 - The trim (`layout/trim.tcl`) stands on top of the reference in 32 columns of 3.8 um. Its 31 segments are separate units in one row, segment j between columns j and j + 1, so tap t drops on metal2 straight into the level-1 gates of column t. Level n of the tree stands in column 2^(n-1) m + 2^(n-2) - 1 for its input m, so every SEL net meets the next level on a short track. The PMOS rows share one n-well on VBG, CF (30 x 30 um) stands right of the tree with its bottom plate on tap 31, and VREF leaves on the right towards the comparator. The cell covers 9,477 um2.
 - The first match of the trim failed on every gate of the last level. Because the code is two's complement, level 5 passes its even input with T4 high, the opposite of the other four levels, and the script now draws it so.
-- The core covers 102,615 um2 (302.4 x 339.3 um), against 83,247 um2 before the trim. The trim and its five-track channel add about 65 um of height across the reference, and the stacked RA, RB and RC widen the reference from 166.8 to 190.6 um. `signoff run signoff/core.toml` passes on 35a96f7 and again on 8dfda98 (DRC in both decks, LVS, extraction with 4,858 fF of wiring, core_vref 1.2397 V at its worst corner).
+- CC asked for 33 x 33 um was drawn 30 x 30 by the kit's generator, which stops at 30 um, and the match failed on its area (1089 against 900 um2). A stacked pair of plates from the generator left the upper bottom plate unconnected and broke the MIM-to-metal3 spacing at the VSS tab. CC is now two plates of 23.35 um side by side in row 0, each with its own riser to X and tab to VSS.
+- The core covers 103,100 um2 with the two-plate CC (`signoff run signoff/core.toml` passes on df38bca), 102,615 um2 (302.4 x 339.3 um) before it, against 83,247 um2 before the trim. The trim and its five-track channel add about 65 um of height across the reference, and the stacked RA, RB and RC widen the reference from 166.8 to 190.6 um. `signoff run signoff/core.toml` passes on 35a96f7 and again on 8dfda98 (DRC in both decks, LVS, extraction with 4,858 fF of wiring, core_vref 1.2397 V at its worst corner).
