@@ -172,13 +172,15 @@ TRIP_SIM    := signoff sim -j $(PLOT_JOBS) $(CONFIG) trip --corner tt_27C,ss_0C,
                --samples 0 --out build/plots/trip
 TRIM_SIM    := signoff sim -j $(PLOT_JOBS) $(CONFIG) trim --corner tt_27C,ss_0C,ff_70C --out build/plots/trim
 
+# A bench with an open row in signoff/pending exits nonzero from signoff sim, so the runs below may
+# fail; each plot script then reads the run's waveforms and fails itself when they are missing.
 plots: build $(PLOT_VENV)/ready
-	$(REG_SIM)
-	$(WAKE_SIM)
-	$(TRIP_SIM)
+	-$(REG_SIM)
+	-$(WAKE_SIM)
+	-$(TRIP_SIM)
 	$(PLOT_PYTHON) doc/plot_waves.py reg tt_27C --command "$(REG_SIM)"
 	$(PLOT_PYTHON) doc/plot_waves.py wake tt_27C --command "$(WAKE_SIM)"
-	$(TRIM_SIM)
+	-$(TRIM_SIM)
 	$(PLOT_PYTHON) doc/plot_trip.py build/plots/trip --command "$(TRIP_SIM)"
 	$(PLOT_PYTHON) doc/plot_trim_code.py build/plots/trim --command "$(TRIM_SIM)"
 

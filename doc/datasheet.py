@@ -62,6 +62,7 @@ CURVES = [
     ("reg_tt_27C.png", "Regulation from a cold start at tt_27C"),
     ("wake_tt_27C.png", "Power-down for 20 us and wake-up at tt_27C"),
     ("trip_temperature.png", "Upper trip and hysteresis over temperature"),
+    ("trim_code.png", "Upper trip against the trim code at the three corners"),
 ]
 
 STATUS = re.compile(r"^(met|missed|not measured)(?: on the (?:schematic|layout|model))?( \(stretch\))?$")
