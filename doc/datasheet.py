@@ -634,7 +634,8 @@ def build(run, sweep, doc):
         "core_area": f"{area:,.0f}",
         "core_checks": core_checks(reports["core"]),
         "core_picture": picture,
-        "curves": "\n\n".join(curves[:2] + ["### Trip over temperature", curves[2], "### Carrier sweep", sweep_text]),
+        "curves": "\n\n".join(curves[:2] + ["### Trip over temperature", curves[2], "### Trim", curves[3],
+                                       "### Carrier sweep", sweep_text]),
         "not_simulated": not_simulated(rows, reports, extraction, sweep_found),
     }
     text = TEMPLATE.read_text()
