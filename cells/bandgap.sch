@@ -352,7 +352,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-T {0.42/20, 0.3 uA sink at VREF} 260 1255 0 0 0.15 0.15 {}
+T {0.42/20, 0.3 uA sink at RT} 260 1255 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 1180 0 1 {name=l82 sig_type=std_logic lab=ROK}
 C {lab_pin.sym} 200 1210 0 0 {name=l83 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 240 1240 0 1 {name=l84 sig_type=std_logic lab=VSS}
@@ -430,10 +430,10 @@ C {lab_pin.sym} 1080 1210 0 0 {name=l99 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1120 1240 0 1 {name=l100 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 1210 0 1 {name=l101 sig_type=std_logic lab=VSS}
 T {START-UP} 0 1390 0 0 0.5 0.5 {}
-T {S is high while VREF is below about one NMOS threshold. SB then turns MP15 on, which charges X, and MN24
-precharges D1, until VREF trips MN14. MP12 and MP13 weaken as VBG rises. At L = 10 um (was 20) S rises twice as fast after PD, which
+T {S is high while VBG is below about one NMOS threshold. SB then turns MP15 on, which charges X, and MN24
+precharges D1, until VBG trips MN14. MP12 and MP13 weaken as VBG rises. At L = 10 um (was 20) S rises twice as fast after PD, which
 brings the comparator's bias 0.5 to 1 us earlier at ss_0C.
-MP10 holds IBN off while S is high, so the comparator gets no bias before VREF is up.} 0 1430 0 0 0.3 0.3 {}
+MP10 holds IBN off while S is high, so the comparator gets no bias before VBG is up.} 0 1430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1580 0 0 {name=MP11
 W=0.42
 L=10
@@ -447,7 +447,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-T {0.42/20, opened by PDH} 40 1625 0 0 0.15 0.15 {}
+T {0.42/10 (was 0.42/20), opened by PDH} 40 1625 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1610 0 1 {name=l102 sig_type=std_logic lab=U1}
 C {lab_pin.sym} -20 1580 0 0 {name=l103 sig_type=std_logic lab=PDH}
 C {lab_pin.sym} 20 1550 0 1 {name=l104 sig_type=std_logic lab=VDD}
@@ -465,7 +465,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-T {0.42/20, weakens as VREF rises} 260 1625 0 0 0.15 0.15 {}
+T {0.42/10 (was 0.42/20), weakens as VBG rises} 260 1625 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 1610 0 1 {name=l106 sig_type=std_logic lab=U2}
 C {lab_pin.sym} 200 1580 0 0 {name=l107 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 240 1550 0 1 {name=l108 sig_type=std_logic lab=U1}
@@ -483,7 +483,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-T {0.42/20, about 90 nA at 3 V in all} 480 1625 0 0 0.15 0.15 {}
+T {0.42/10 (was 0.42/20); the stack adds about 50 nA to the reference's supply at 3 V} 480 1625 0 0 0.15 0.15 {}
 C {lab_pin.sym} 460 1610 0 1 {name=l110 sig_type=std_logic lab=S}
 C {lab_pin.sym} 420 1580 0 0 {name=l111 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 460 1550 0 1 {name=l112 sig_type=std_logic lab=U2}
@@ -501,7 +501,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-T {1/4, trips S when VREF passes one threshold} 700 1625 0 0 0.15 0.15 {}
+T {1/4, trips S when VBG passes one threshold} 700 1625 0 0 0.15 0.15 {}
 C {lab_pin.sym} 680 1550 0 1 {name=l114 sig_type=std_logic lab=S}
 C {lab_pin.sym} 640 1580 0 0 {name=l115 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 680 1610 0 1 {name=l116 sig_type=std_logic lab=VSS}
