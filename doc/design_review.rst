@@ -374,6 +374,25 @@ eased.
        judging the reference's share.
      - reg_ripple_typ, reg_ripple and reg_vref_ripple.
 
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - LA and LB read -0.3 to VDD + 0.3 V; the testbench bridge swings them a diode drop
+       past both rails. Wake times came from one unnamed PD timing.
+     - minor
+     - Level as one bridge-diode drop; PD timing named.
+     - Datasheet.
+
 State of each finding
 ---------------------
 

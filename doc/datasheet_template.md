@@ -10,7 +10,7 @@ anilimit is a hysteretic shunt limiter for the rectified rail of an inductively 
 |---|---|---|---|
 | VDD | supply | 0 to 3.6 V | rectified rail, regulated between the trips |
 | VSS | supply | 0 V | ground and substrate |
-| LA, LB | inout | -0.3 to VDD + 0.3 V | pickup-coil terminals, shorted to VSS while shunting |
+| LA, LB | inout | one bridge-diode drop below VSS to one above VDD | pickup-coil terminals, shorted to VSS while shunting |
 | VCCD | supply | 1.62 to 1.95 V | logic supply of the sequencer and of the level shifters' inputs |
 | PD | input | VCCD | power-down, active high, asynchronous |
 | CLK | input | VCCD | 1 MHz sequencer clock |
@@ -59,7 +59,7 @@ Mismatch runs use fixed seeds. A sigma row gives the spread of its samples, and 
 
 ## Power-down and wake-up
 
-Power-down (PD high) forces the shunt on and removes the bias of the reference, the comparator and the divider. The rail then discharges into the load. When PD falls, the sequencer keeps the shunt on until the 9th rising edge of CLK, 8 to 9 cycles later, while the reference restarts and the comparator's bias-OK clamp lets go. The wake testbench asserts PD for 20 us during regulation and checks that both are ready before the shunt is released. A PD pulse of any length, even one with no clock edge in it, gets the whole hold. If VCCD is lost while PD is high, the level shifters reset to 0 and the shunt is released.
+Power-down (PD high) forces the shunt on and removes the bias of the reference, the comparator and the divider. The rail then discharges into the load. When PD falls, the sequencer keeps the shunt on until the 9th rising edge of CLK, 8 to 9 cycles later, while the reference restarts and the comparator's bias-OK clamp lets go. The wake testbench asserts PD for 20 us during regulation, from 200.5 us, at one point of the rail's ripple, and checks that both are ready before the shunt is released. The wake time depends on the rail's level when PD is asserted, so the table gives that timing and not the worst. A PD pulse of any length, even one with no clock edge in it, gets the whole hold. If VCCD is lost while PD is high, the level shifters reset to 0 and the shunt is released.
 
 {{powerdown}}
 
