@@ -25,7 +25,7 @@ Every transistor is a 5 V g5v0d10v5 device, the reference uses pnp_05v5, the res
 ## Results
 
 <!-- BEGIN RESULTS: written by make datasheet from the last whole sign-off run -->
-The table holds the last whole sign-off run (`make signoff`), of commit 685c028 on a clean tree, finished 2026-12-23 15:54 UTC. `signoff/anilimit.toml` ended in SIGNOFF OPEN and `signoff/core.toml` ended in SIGNOFF PASS. All 5 planted faults were caught. Open rows and their reasons are in `signoff/pending`. `make datasheet` writes this section and `doc/datasheet.md` from the same run.
+The table holds the last whole sign-off run (`make signoff`), of commit 1b36f1c on a clean tree, finished 2026-12-24 03:39 UTC. `signoff/anilimit.toml` ended in SIGNOFF OPEN and `signoff/core.toml` ended in SIGNOFF PASS. All 5 planted faults were caught. Open rows and their reasons are in `signoff/pending`. `make datasheet` writes this section and `doc/datasheet.md` from the same run.
 
 The column From says what a figure was simulated on. Extraction means that the reference, comparator and divider ran from the core's Magic extraction while the level shifters, buffer and switches stayed schematic with estimated wire loads (signoff prints "on the schematic" for these rows). Schematic means a block testbench of one leaf, model the real-number model, and logic the sequencer in Icarus or in the OpenROAD flow.
 
