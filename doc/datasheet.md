@@ -152,7 +152,7 @@ Mismatch runs use fixed seeds. A sigma row gives the spread of its samples, and 
 
 ## Power-down and wake-up
 
-Power-down (PD high) forces the shunt on and removes the bias of the reference, the comparator and the divider. The rail then discharges into the load. When PD falls, the sequencer keeps the shunt on until the 9th rising edge of CLK, 8 to 9 cycles later, while the reference restarts and the comparator's bias-OK clamp lets go. The wake testbench asserts PD for 20 us during regulation, from 200.5 us, at one point of the rail's ripple, and checks that both are ready before the shunt is released. The wake time depends on the rail's level when PD is asserted, so the table gives that timing and not the worst. A PD pulse of any length, even one with no clock edge in it, gets the whole hold. If VCCD is lost while PD is high, the level shifters reset to 0 and the shunt is released.
+Power-down (PD high) forces the shunt on and removes the bias of the reference, the comparator and the divider. The rail then discharges into the load. When PD falls, the sequencer keeps the shunt on until the 9th rising edge of CLK, 8 to 9 cycles later, while the reference restarts and the comparator's bias-OK clamp lets go. The wake testbench asserts PD for 20 us during regulation, from 200.5 us, at one point of the rail's ripple, and checks that both are ready before the shunt is released. The wake time depends on the rail's level when PD is asserted, so the row "Rail back in 2.70 to 3.35 V with correct shunt switching after PD release" gives the time for that timing and not the worst. A PD pulse of any length, even one with no clock edge in it, gets the whole hold. If VCCD is lost while PD is high, the level shifters reset to 0 and the shunt is released.
 
 | Parameter | tt_27C | ss_0C | ff_70C | Limit | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|
